@@ -1,0 +1,77 @@
+sukcco sense: rest frequency and sensitivity from static capsule steps
+
+.include ../ip/sukcco_analog.sp
+
+.param vdd=1.2
+.param cm=0.8p step=9f
+.param tpre=1u tpre_end=1.545u
+.param tw=1.5u tgap=0.3u
+.param t0=3u t1={t0+tw} t2={t1+tgap} t3={t2+tw} t4={t3+tgap} t5={t4+tw} t6={t5+tgap} t7={t6+tw}
+
+* supplies and reference
+vdda vdda 0 {vdd}
+vref vref 0 {vdd}
+iref vref iref 5u
+cref iref 0 1p
+
+* enable, and the pre-charge pulse that the logic gives two frame edges later
+ven en_src 0 pwl(0 0 {tpre} 0 {tpre+1n} {vdd})
+ren en_src en 1k
+vpre pre_src 0 pwl(0 0 {tpre} 0 {tpre+1n} {vdd} {tpre_end} {vdd} {tpre_end+1n} 0)
+rpre pre_src pre 1k
+
+xdut vdda 0 iref en pre sns_bp sns_mb clk1 clk2 clk3 clk4 clk5 sukcco_analog
+
+* logic inputs
+cl1 clk1 0 10f
+cl2 clk2 0 10f
+cl3 clk3 0 10f
+cl4 clk4 0 10f
+cl5 clk5 0 10f
+
+* capsule, membrane and substrate both bonded to sns_mb
+rs sns_bp nbp 2k
+cmem nbp nmem {cm-step}
+cp1 sns_bp 0 150f
+rbond_mb sns_mb nmem 1
+rbond_sub sns_mb nsub 1
+cp2 nmem nsub 2p
+
+* bench steps of the capsule: rest, +9 fF, -9 fF, +9 fF
+vsw1 sw1 0 pwl(0 1 {t3} 1 {t3+1n} 0 {t5} 0 {t5+1n} 1)
+vsw2 sw2 0 pwl(0 0 {t1} 0 {t1+1n} 1 {t3} 1 {t3+1n} 0 {t5} 0 {t5+1n} 1)
+s1 nbp nstep1 sw1 0 step_switch
+cstep1 nstep1 nmem {step}
+s2 nbp nstep2 sw2 0 step_switch
+cstep2 nstep2 nmem {step}
+.model step_switch sw vt=0.5 vh=0.1 ron=100 roff=1e12
+
+.tran 0.5n {t7+10n}
+
+* twelve periods of a restored phase in each window
+.meas tran per_rest trig v(clk3) val={vdd/2} rise=1 td={t0} targ v(clk3) val={vdd/2} rise=13 td={t0}
+.meas tran per_up1 trig v(clk3) val={vdd/2} rise=1 td={t2} targ v(clk3) val={vdd/2} rise=13 td={t2}
+.meas tran per_down trig v(clk3) val={vdd/2} rise=1 td={t4} targ v(clk3) val={vdd/2} rise=13 td={t4}
+.meas tran per_up2 trig v(clk3) val={vdd/2} rise=1 td={t6} targ v(clk3) val={vdd/2} rise=13 td={t6}
+.meas tran f0_mhz param='12/per_rest/1e6'
+.meas tran f_up_mhz param='24/(per_up1+per_up2)/1e6'
+.meas tran f_down_mhz param='12/per_down/1e6'
+.meas tran k_khz_per_ff param='(f_down_mhz-f_up_mhz)*1e3/(2*step*1e15)'
+.meas tran drift_pct param='100*abs(per_up2-per_up1)/per_up1'
+
+* rail and header headroom over the rest window
+.meas tran vring_v avg v(xdut.vring) from={t0} to={t1}
+.meas tran vcas_avg avg v(xdut.xheader.ncas) from={t0} to={t1}
+.meas tran vsd_source_v param='vdd-vcas_avg'
+.meas tran vsd_cascode_v param='vcas_avg-vring_v'
+.meas tran idd_avg avg i(vdda) from={t0} to={t1}
+.meas tran idd_ua param='-idd_avg*1e6'
+
+* sensor node extremes
+.meas tran ph1_max_v max v(sns_bp) from={t0} to={t7}
+.meas tran ph1_min_v min v(sns_bp) from={t0} to={t7}
+.meas tran ph2_max_v max v(sns_mb) from={t0} to={t7}
+.meas tran ph2_min_v min v(sns_mb) from={t0} to={t7}
+
+
+.end

@@ -1,0 +1,296 @@
+`timescale 1ns / 100fs
+
+module sukcco_frame_tb;
+
+  // stimulus changes on whole picoseconds, phase edges on half picoseconds and
+  // checks 0.2 ps after an event, so no phase edge ever meets a frame edge and
+  // no check races the logic it looks at
+  localparam realtime FRAME_HALF = 181.818;
+  localparam realtime FRAME_PERIOD = 2 * FRAME_HALF;
+  localparam realtime SETTLE_TIME = 10000.0;
+  localparam realtime SETTLE_STEP = 0.0002;
+  localparam int VALID_EDGES = 32;
+  localparam int MIN_COMPARED = 300;
+
+  logic       clk_frame;
+  logic       rst_n;
+  logic       en;
+  logic [4:0] phase;
+  logic [7:0] frame_count;
+  logic       frame_valid;
+  logic       pre;
+
+  sukcco_frame dut (
+    .clk_frame   (clk_frame),
+    .rst_n       (rst_n),
+    .en          (en),
+    .clk1        (phase[0]),
+    .clk2        (phase[1]),
+    .clk3        (phase[2]),
+    .clk4        (phase[3]),
+    .clk5        (phase[4]),
+    .frame_count (frame_count),
+    .frame_valid (frame_valid),
+    .pre         (pre)
+  );
+
+  int failures = 0;
+  int unknown_outputs = 0;
+  int compared = 0;
+  int pulses = 0;
+
+  task automatic fail(input string message);
+    failures++;
+    $display("error at %0.4f ns: %s", $realtime, message);
+  endtask
+
+  // frame clock
+  logic frame_run = 1'b1;
+
+  initial begin
+    clk_frame = 1'b0;
+    forever begin
+      wait (frame_run);
+      #FRAME_HALF clk_frame = 1'b1;
+      #FRAME_HALF clk_frame = 1'b0;
+    end
+  end
+
+  // phase clocks, stopped with en like the ring
+  logic    ring_alive = 1'b1;
+  realtime phase_high[5];
+  realtime phase_low[5];
+  realtime phase_offset[5];
+  int      edges[5];
+
+  wire ring_on = en & ring_alive;
+
+  task automatic set_phase(input int index, input realtime high, input realtime low,
+                           input realtime offset);
+    phase_high[index] = high;
+    phase_low[index] = low;
+    phase_offset[index] = offset + 0.0005;
+  endtask
+
+  for (genvar i = 0; i < 5; i++) begin : phases
+    initial begin
+      phase[i] = 1'b0;
+      edges[i] = 0;
+      forever begin
+        wait (ring_on === 1'b1);
+        #(phase_offset[i]);
+        while (ring_on === 1'b1) begin
+          phase[i] = 1'b1;
+          edges[i]++;
+          #(phase_high[i]) phase[i] = 1'b0;
+          #(phase_low[i]);
+        end
+      end
+    end
+  end
+
+  // unequal rates, clk2 and clk3 edges together, clk1 near 40 MHz
+  task automatic ring_unequal;
+    set_phase(0, 12.3, 12.8, 3.0);
+    set_phase(1, 33.3, 33.4, 7.1);
+    set_phase(2, 33.3, 33.4, 7.1);
+    set_phase(3, 20.9, 20.9, 11.0);
+    set_phase(4, 59.0, 59.3, 11.0);
+  endtask
+
+  // one rate as in the ring, rising edges in pairs
+  task automatic ring_typical;
+    set_phase(0, 32.8, 33.2, 2.0);
+    set_phase(1, 32.8, 33.2, 2.0);
+    set_phase(2, 32.8, 33.2, 28.4);
+    set_phase(3, 32.8, 33.2, 28.4);
+    set_phase(4, 32.8, 33.2, 54.8);
+  endtask
+
+  // all at 40 MHz, the largest frame count
+  task automatic ring_fastest;
+    set_phase(0, 12.4, 12.6, 1.0);
+    set_phase(1, 12.4, 12.6, 1.0);
+    set_phase(2, 12.4, 12.6, 6.0);
+    set_phase(3, 12.4, 12.6, 6.0);
+    set_phase(4, 12.4, 12.6, 11.0);
+  endtask
+
+  // wake tracking
+  logic    awake = 1'b0;
+  realtime wake_time = 0.0;
+  int      wake_edges = 0;
+
+  always @(en or rst_n) begin
+    if (en === 1'b1 && rst_n === 1'b1 && !awake) begin
+      awake = 1'b1;
+      wake_time = $realtime;
+      wake_edges = 0;
+      fork
+        #SETTLE_STEP if (pre !== 1'b1) fail("pre not raised on wake");
+      join_none
+    end else if (!(en === 1'b1 && rst_n === 1'b1) && awake) begin
+      awake = 1'b0;
+      fork
+        #SETTLE_STEP check_asleep();
+      join_none
+    end
+  end
+
+  task automatic check_known;
+    if ($isunknown(frame_count)) unknown_outputs++;
+    if ($isunknown(frame_valid)) unknown_outputs++;
+    if ($isunknown(pre)) unknown_outputs++;
+  endtask
+
+  task automatic check_asleep;
+    if (!(en === 1'b1 && rst_n === 1'b1)) begin
+      if (frame_valid !== 1'b0) fail("frame_valid high while asleep");
+      if (pre !== 1'b0) fail("pre high while asleep");
+    end
+  endtask
+
+  // reference samples at the frame edges
+  int      sample[4][5];
+  realtime edge_time[4];
+
+  function automatic int expected_count;
+    int sum = 0;
+    for (int i = 0; i < 5; i++)
+      sum += sample[2][i] - sample[3][i];
+    return sum;
+  endfunction
+
+  always @(posedge clk_frame) begin
+    for (int k = 3; k > 0; k--) begin
+      for (int i = 0; i < 5; i++)
+        sample[k][i] = sample[k-1][i];
+      edge_time[k] = edge_time[k-1];
+    end
+    for (int i = 0; i < 5; i++)
+      sample[0][i] = edges[i];
+    edge_time[0] = $realtime;
+    if (awake) wake_edges++;
+    #SETTLE_STEP check_frame();
+  end
+
+  task automatic check_frame;
+    check_known();
+    check_asleep();
+    if (awake) begin
+      if (wake_edges < 2 && pre !== 1'b1) fail("pre dropped early");
+      if (wake_edges >= 2 && pre !== 1'b0) fail("pre held late");
+      if (wake_edges >= VALID_EDGES && frame_valid !== 1'b1) fail("frame_valid late");
+      if (frame_valid === 1'b1) begin
+        if (edge_time[3] < wake_time + SETTLE_TIME)
+          fail("frame_valid before the ring settled");
+        if (frame_count !== expected_count())
+          fail($sformatf("frame_count %0d, expected %0d", frame_count, expected_count()));
+        compared++;
+      end
+    end
+  endtask
+
+  // pre pulse length
+  realtime pre_rise;
+  logic    pre_timed = 1'b0;
+
+  always @(posedge pre) begin
+    pre_rise = $realtime;
+    pre_timed = frame_run;
+    pulses++;
+  end
+
+  always @(negedge frame_run) pre_timed = 1'b0;
+
+  always @(negedge pre)
+    if (en === 1'b1 && rst_n === 1'b1 && pre_timed) begin
+      if ($realtime - pre_rise < FRAME_PERIOD - 0.001 || $realtime - pre_rise > 2 * FRAME_PERIOD + 0.001)
+        fail($sformatf("pre lasted %0.3f ns", $realtime - pre_rise));
+    end
+
+  // slow poll, for stopped clocks
+  initial begin
+    #SETTLE_STEP;
+    forever begin
+      check_known();
+      check_asleep();
+      #50;
+    end
+  end
+
+  task automatic after_edges(input int count, input realtime delay);
+    repeat (count) @(posedge clk_frame);
+    #delay;
+  endtask
+
+  initial begin
+    rst_n = 1'b0;
+    en = 1'b0;
+    ring_unequal();
+
+    // reset, enable and a long run
+    after_edges(4, 50.0);
+    rst_n = 1'b1;
+    after_edges(3, 77.0);
+    en = 1'b1;
+    after_edges(300, 120.0);
+
+    // en low for less than a frame
+    en = 1'b0;
+    #150 en = 1'b1;
+    after_edges(50, 30.0);
+
+    // en raised 1 ps before and 1 ps after a frame edge
+    en = 1'b0;
+    after_edges(3, FRAME_PERIOD - 0.001);
+    en = 1'b1;
+    after_edges(45, 60.0);
+    en = 1'b0;
+    after_edges(3, 0.001);
+    en = 1'b1;
+    after_edges(45, 90.0);
+
+    // frame clock stopped through power-down, en raised before it restarts
+    frame_run = 1'b0;
+    #1000 en = 1'b0;
+    #5000 ring_typical();
+    #3000 en = 1'b1;
+    #2000 frame_run = 1'b1;
+    after_edges(50, 10.0);
+
+    // rst_n held low with the ring running
+    en = 1'b0;
+    after_edges(2, 40.0);
+    ring_fastest();
+    en = 1'b1;
+    after_edges(40, 25.0);
+    rst_n = 1'b0;
+    after_edges(10, 33.0);
+    rst_n = 1'b1;
+    after_edges(60, 45.0);
+
+    // en high with a stalled ring
+    en = 1'b0;
+    ring_alive = 1'b0;
+    after_edges(2, 70.0);
+    en = 1'b1;
+    after_edges(45, 20.0);
+
+    // wake again and run
+    en = 1'b0;
+    ring_alive = 1'b1;
+    ring_unequal();
+    after_edges(2, 15.0);
+    en = 1'b1;
+    after_edges(60, 25.0);
+
+    if (compared < MIN_COMPARED) fail($sformatf("only %0d frames compared", compared));
+    if (pulses != 9) fail($sformatf("%0d pre pulses, expected 9", pulses));
+
+    $display("failures = %0d", failures);
+    $display("unknown_outputs = %0d", unknown_outputs);
+    $finish;
+  end
+
+endmodule

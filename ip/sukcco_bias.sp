@@ -1,0 +1,23 @@
+.subckt sukcco_bias vdda vss iref vbp vbc
+
+* reference diode, iref node is the mirror gate
+xn0 iref iref s0 vss sg13_lv_nmos w=8u l=2u     ; gm/id 16 at 5 uA
+xr0 s0 vss vss rppd w=0.5u l=38u                 ; 20 kOhm, 0.1 V degeneration for matching and noise
+
+* sinks for the header diode and the cascode bias
+xn1 vbp iref s1 vss sg13_lv_nmos w=8u l=2u
+xr1 s1 vss vss rppd w=0.5u l=38u
+xn2 vbc iref s2 vss sg13_lv_nmos w=8u l=2u
+xr2 s2 vss vss rppd w=0.5u l=38u
+
+* header diode, low-voltage cascode
+xp1 ndio vbp vdda vdda sg13_lv_pmos w=27.2u l=2u ng=3   ; header ratio 4.41 puts f0 between keep-out bands
+xp2 vbp vbc ndio vdda sg13_lv_pmos w=9u l=0.5u ng=1      ; same ratio to the header cascode
+
+* cascode gate
+xp3 vbc vbc vdda vdda sg13_lv_pmos w=3u l=2u            ; weak diode, vsg 0.15 V above the source device
+
+* hold vbp against kickback from the ring
+xc0 vdda vbp cap_cmim w=36u l=36u                      ; 2 pF
+
+.ends sukcco_bias
