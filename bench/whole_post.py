@@ -1,0 +1,37 @@
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from model.measure import count_error, decode, rising_edges, settle_time  # noqa: E402
+
+ENABLE = 1e-6
+SETTLED_WINDOW = 4e-6
+
+folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
+table = np.loadtxt(folder / "whole.dat", skiprows=1)
+if table.ndim != 2 or table.shape[1] != 12:
+    sys.exit(f"whole.dat has {table.shape} values, 12 columns expected")
+time, clk3, clk_frame, valid = table[:, 0], table[:, 1], table[:, 2], table[:, 3]
+bits = table[:, 4:12].T
+
+ring = rising_edges(time, clk3, vdd / 2)
+settle, period = settle_time(ring[ring > ENABLE], ENABLE, SETTLED_WINDOW)
+
+frame_rise = rising_edges(time, clk_frame, vdd / 2)
+frame_fall = rising_edges(time, -clk_frame, -vdd / 2)
+sample_index = np.searchsorted(time, frame_fall)
+sample_index = sample_index[sample_index < time.size]
+taken = valid[sample_index] > vdd / 2
+counts = decode(bits[:, sample_index], vdd)[taken]
+error, mean_count, ring_period, frame_period = count_error(ring, frame_rise, time[sample_index][taken], counts)
+
+print(f"settle_us = {settle * 1e6:.4f}")
+print(f"settled_period_ns = {period * 1e9:.5f}")
+print(f"valid_frames = {counts.size}")
+print(f"mean_count = {mean_count:.4f}")
+print(f"expected_count = {5 * frame_period / ring_period:.4f}")
+print(f"count_error = {error:.4f}")

@@ -1,0 +1,84 @@
+"""Measurements on sampled waveforms: edge times, settling and frame counts."""
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """The waveform cannot give the figure asked for."""
+
+
+def _checked(time, value):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 2:
+        raise MeasureError("time and value must be equal one-dimensional arrays of two or more points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasureError("waveform holds a value that is not a number")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time must rise strictly")
+    return time, value
+
+
+def rising_edges(time, value, threshold):
+    """Times at which value crosses threshold upwards, linearly interpolated."""
+    time, value = _checked(time, value)
+    above = value >= threshold
+    index = np.flatnonzero(~above[:-1] & above[1:])
+    share = (threshold - value[index]) / (value[index + 1] - value[index])
+    return time[index] + share * (time[index + 1] - time[index])
+
+
+def settle_time(edges, start, window, tolerance=0.01):
+    """Time from start until every later period stays within tolerance of the mean period over the last window."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 3:
+        raise MeasureError("fewer than three edges")
+    periods = np.diff(edges)
+    ends = edges[1:]
+    settled = periods[ends >= ends[-1] - window]
+    if settled.size < 2:
+        raise MeasureError("the settling window holds fewer than two periods")
+    reference = settled.mean()
+    outside = np.flatnonzero(np.abs(periods / reference - 1) > tolerance)
+    if outside.size == 0:
+        return max(edges[0] - start, 0.0), reference
+    last = outside[-1]
+    if ends[last] >= ends[-1] - window:
+        raise MeasureError("the period is still outside the tolerance in the settling window")
+    return ends[last] - start, reference
+
+
+def decode(bits, high):
+    """Unsigned integers from logic levels, most significant bit first."""
+    bits = np.asarray(bits, dtype=float)
+    if bits.ndim != 2 or bits.shape[0] == 0:
+        raise MeasureError("no bits")
+    levels = bits > high / 2
+    weights = 1 << np.arange(bits.shape[0] - 1, -1, -1)
+    return (levels * weights[:, None]).sum(axis=0)
+
+
+def count_error(ring_edges, frame_edges, sample_times, counts, frames=16, latency=(3, 2), phases=5):
+    """Mean frame count of the last frames less phases times the frame period over the ring period.
+
+    A count sampled after frame edge k covers the ring from frame edge k - latency[0] to k - latency[1],
+    and the ring period is measured over that same span.
+    """
+    ring_edges = np.asarray(ring_edges, dtype=float)
+    frame_edges = np.asarray(frame_edges, dtype=float)
+    sample_times = np.asarray(sample_times, dtype=float)
+    counts = np.asarray(counts, dtype=float)
+    if counts.size < frames or sample_times.size != counts.size:
+        raise MeasureError(f"{counts.size} valid frames, {frames} needed")
+    taken = sample_times[-frames:]
+    after = np.searchsorted(frame_edges, taken) - 1
+    if after[0] - latency[0] < 0:
+        raise MeasureError("the counted frames start before the first frame edge")
+    span = frame_edges[after[0] - latency[0]], frame_edges[after[-1] - latency[1]]
+    inside = ring_edges[(ring_edges >= span[0]) & (ring_edges <= span[1])]
+    if inside.size < 3:
+        raise MeasureError("too few ring edges in the counted frames")
+    ring_period = (inside[-1] - inside[0]) / (inside.size - 1)
+    frame_period = np.diff(frame_edges).mean()
+    mean_count = counts[-frames:].mean()
+    return abs(mean_count - phases * frame_period / ring_period), mean_count, ring_period, frame_period
