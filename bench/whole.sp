@@ -58,7 +58,8 @@ rpre pre_logic pre 1k
 .meas tran idd_avg avg i(vdda) from={tstop-4u} to={tstop}
 .meas tran iref_avg avg i(vref) from={tstop-4u} to={tstop}
 .meas tran idd_ua param='-(idd_avg+iref_avg)*1e6'
-.meas tran pre_width_ns trig v(pre) val={vdd/2} rise=1 targ v(pre) val={vdd/2} fall=1
+.meas tran pre_width trig v(pre) val={vdd/2} rise=1 targ v(pre) val={vdd/2} fall=1
+.meas tran pre_width_ns param='pre_width*1e9'
 .meas tran vring_v avg v(xdut.vring) from={tstop-4u} to={tstop}
 
 .control
