@@ -15,7 +15,7 @@ The plan was reviewed before circuit design by reading it against the requiremen
    * - R1
      - SQNR collapses when f0 lies near a multiple of f_frame / 5 (550 kHz), because the counter error turns into in-band tones. An ideal counter model gives 37.6 dB there with the capsule's edge pairs.
      - high
-     - The mirror ratio places f0 between keep-out bands of k 9 fF + 20 kHz around each multiple of 550 kHz. At tt the schematic gives 14.58 MHz, between the bands at 14.30 and 14.85 MHz.
+     - The mirror ratio places f0 between keep-out bands of k 9 fF + 20 kHz around each multiple of 550 kHz. At tt the schematic gives 14.58 MHz, between the bands at 14.30 and 14.85 MHz. At fast it gives 20.86 MHz, inside the band at 20.90 MHz, which stays open.
      - ``sqnr`` row (open, the model is not built)
    * - R2
      - The capsule stage carries most of the delay, so the five rising edges fall in pairs and a 16-frame count can err by up to 2.25 counts from quantization alone.

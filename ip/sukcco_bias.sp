@@ -1,7 +1,7 @@
 .subckt sukcco_bias vdda vss iref vbp vbc
 
 * reference diode, iref node is the mirror gate
-xn0 iref iref s0 vss sg13_lv_nmos w=8u l=2u     ; gm/id 16 at 5 uA
+xn0 iref iref s0 vss sg13_lv_nmos w=8u l=2u     ; gm/id 17 at 0.63 uA/um (gmid_nmos, l 2u)
 xr0 s0 vss vss rppd w=0.5u l=38u                 ; 20 kOhm, 0.1 V degeneration for matching and noise
 
 * sinks for the header diode and the cascode bias
@@ -11,7 +11,7 @@ xn2 vbc iref s2 vss sg13_lv_nmos w=8u l=2u
 xr2 s2 vss vss rppd w=0.5u l=38u
 
 * header diode, low-voltage cascode
-xp1 ndio vbp vdda vdda sg13_lv_pmos w=27.2u l=2u ng=3   ; header ratio 4.41 puts f0 between keep-out bands
+xp1 ndio vbp vdda vdda sg13_lv_pmos w=27.2u l=2u ng=3   ; same gm/id as the header, ratio 4.41 puts f0 between keep-out bands
 xp2 vbp vbc ndio vdda sg13_lv_pmos w=9u l=0.5u ng=1      ; same ratio to the header cascode
 
 * cascode gate
