@@ -11,8 +11,8 @@ xn2 vbc iref s2 vss sg13_lv_nmos w=8u l=2u
 xr2 s2 vss vss rppd w=0.5u l=38u
 
 * header diode, low-voltage cascode
-xp1 ndio vbp vdda vdda sg13_lv_pmos w=27.2u l=2u ng=3   ; same gm/id as the header, ratio 4.41 puts f0 between keep-out bands
-xp2 vbp vbc ndio vdda sg13_lv_pmos w=9u l=0.5u ng=1      ; same ratio to the header cascode
+xp1 ndio vbp vdda vdda sg13_lv_pmos w=26.7u l=2u ng=3   ; same gm/id as the header, ratio 4.5 puts f0 at tt between keep-out bands
+xp2 vbp vbc ndio vdda sg13_lv_pmos w=8.9u l=0.5u ng=1      ; same ratio to the header cascode
 
 * cascode gate
 xp3 vbc vbc vdda vdda sg13_lv_pmos w=3u l=2u            ; weak diode, vsg 0.15 V above the source device
