@@ -15,7 +15,7 @@ The plan was reviewed before circuit design by reading it against the requiremen
    * - R1
      - SQNR collapses when f0 lies near a multiple of f_frame / 5 (550 kHz), because the counter error turns into in-band tones. An ideal counter model gives 37.6 dB there with the capsule's edge pairs.
      - high
-     - The mirror ratio places f0 between keep-out bands of k 9 fF + 20 kHz around each multiple of 550 kHz. At tt the schematic gives 14.58 MHz, between the bands at 14.30 and 14.85 MHz. At fast it gives 20.86 MHz, inside the band at 20.90 MHz, which stays open.
+     - The mirror ratio places f0 between keep-out bands of k 9 fF + 20 kHz around each multiple of 550 kHz. At tt the schematic gives 14.60 MHz, between the bands at 14.30 and 14.85 MHz. At fast it gives 20.40 MHz, inside the band at 20.35 MHz, which stays open.
      - ``sqnr`` row (open, the model is not built)
    * - R2
      - The capsule stage carries most of the delay, so the five rising edges fall in pairs and a 16-frame count can err by up to 2.25 counts from quantization alone.
@@ -25,7 +25,7 @@ The plan was reviewed before circuit design by reading it against the requiremen
    * - R3
      - The header current read from equation (5) of the reference paper needs a rail above vdda and leaves no headroom for the cascoded header at 1.08 V and -20 C.
      - high
-     - The header current is sized from the measured charge per cycle. The ring stages are wide enough that the rail stays at 0.69 V at the slow corner, which leaves 0.39 V across the header.
+     - The header current is sized from the measured charge per cycle. The ring stages set the rail to 0.665 V at tt and 0.741 V at the slow corner, which leaves 0.34 V across the header at 1.08 V.
      - ``sense`` at slow (prints vring_v, vsd_source_v and vsd_cascode_v), ``f0`` and ``k`` rows
    * - R4
      - A model fitted at rest and at plus and minus 9 fF and compared with the same points tests nothing, and vring moves with Cm.
