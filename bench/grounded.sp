@@ -41,6 +41,7 @@ s2_ccs nbp_ccs nst2_ccs sw2 0 step_switch
 cst2_ccs nst2_ccs nmem_ccs {step}
 
 * grounded copy: membrane on ph2, backplate and substrate on vss
+* cp1 is shorted by the grounded backplate, so it is left out
 xgs vdda_gs 0 iref_gs en pre bp_gs mb_gs c1_gs c2_gs c3_gs c4_gs c5_gs sukcco_analog
 cl1_gs c1_gs 0 10f
 cl2_gs c2_gs 0 10f
@@ -49,7 +50,6 @@ cl4_gs c4_gs 0 10f
 cl5_gs c5_gs 0 10f
 rs_gs 0 nbp_gs 2k
 cmem_gs nbp_gs nmem_gs {cm-step}
-cp1_gs 0 0 150f
 rmb_gs mb_gs nmem_gs 1
 cp2_gs nmem_gs 0 2p
 s1_gs nbp_gs nst1_gs sw1 0 step_switch

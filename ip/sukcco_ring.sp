@@ -2,7 +2,7 @@
 
 * stage 1, drives ph1 (sensor backplate)
 xp1 ph1 ph5 vring vring sg13_lv_pmos w=2.5u l=0.13u   ; minimum l for little charge, 2:1 for equal edges
-xn1 ph1 ph5 vss vss sg13_lv_nmos w=1.25u l=0.13u   ; w for vring 0.65 to 0.7 V at tt and under 0.75 V at ss, inverter_delay table
+xn1 ph1 ph5 vss vss sg13_lv_nmos w=1.25u l=0.13u   ; w from sense runs, vring 0.665 V at tt and 0.741 V at ss
 
 * stage 2, drives ph2 (membrane and substrate)
 xp2 ph2 ph1 vring vring sg13_lv_pmos w=2.5u l=0.13u

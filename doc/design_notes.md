@@ -26,7 +26,7 @@ A `.param` value is not visible to the commands of a `.control` block, so measur
 
 ## Batch run repeated
 
-A deck that holds both a `.tran` line and a `.control` block with `run` simulated twice in batch mode, which doubled every bench time. The benches hold no control block and rely on batch mode to run the analysis once.
+A deck that holds both a `.tran` line and a `.control` block with `run` simulated twice in batch mode, which doubled every bench time. The `sense`, `grounded` and `powerdown` benches hold no control block and rely on batch mode to run the analysis once. The `whole` bench needs a control block to write its waveforms, so it ends that block with `quit` after its one run.
 
 ## Co-simulation time reversal
 
