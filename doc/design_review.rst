@@ -13,19 +13,19 @@ The plan was reviewed before circuit design by reading it against the requiremen
      - fix
      - covered by
    * - R1
-     - SQNR collapses when f0 lies near a multiple of f_frame / 5 (550 kHz), because the counter error turns into in-band tones. An ideal counter model gives 37.6 dB there with the capsule's edge pairs.
+     - SQNR collapses when f0 lies near a multiple of f_frame / 5 (550 kHz), because the counter error turns into in-band tones. The plan's counter model gives 37 to 42 dB there with the capsule's edge pairs. No model of this project has run yet.
      - high
-     - The mirror ratio places f0 between keep-out bands of k 9 fF + 20 kHz around each multiple of 550 kHz. At tt the schematic gives 14.60 MHz, between the bands at 14.30 and 14.85 MHz. At fast it gives 20.40 MHz, inside the band at 20.35 MHz, which stays open.
+     - The mirror ratio places f0 between keep-out bands of k 9 fF + 20 kHz around each multiple of 550 kHz. In the sign-off run of the README (schematic) f0 at tt is 14.60 MHz, between the bands at 14.30 and 14.85 MHz. At fast it is 20.40 MHz, inside the band at 20.35 MHz, which stays open.
      - ``sqnr`` row (open, the model is not built)
    * - R2
-     - The capsule stage carries most of the delay, so the five rising edges fall in pairs and a 16-frame count can err by up to 2.25 counts from quantization alone.
+     - The capsule stage carries most of the delay, so the five rising edges fall in pairs and, by the plan's estimate, a 16-frame count can err by up to 2.25 counts from quantization alone.
      - high
      - The function rows hold the magnitude of the mean error a frame over the last 16 frames to 0.5 count, with the ring period taken from the same frames.
      - ``function_typical`` and ``function`` rows, ``whole`` bench
    * - R3
      - The header current read from equation (5) of the reference paper needs a rail above vdda and leaves no headroom for the cascoded header at 1.08 V and -20 C.
      - high
-     - The header current is sized from the measured charge per cycle. The ring stages set the rail to 0.665 V at tt and 0.741 V at the slow corner, which leaves 0.34 V across the header at 1.08 V.
+     - The header current is sized from the measured charge per cycle. In the sign-off run of the README (schematic) the ring stages set the rail to 0.665 V at tt and 0.741 V at the slow corner, which leaves 0.34 V across the header at 1.08 V.
      - ``sense`` at slow (prints vring_v, vsd_source_v and vsd_cascode_v), ``f0`` and ``k`` rows
    * - R4
      - A model fitted at rest and at plus and minus 9 fF and compared with the same points tests nothing, and vring moves with Cm.
@@ -48,14 +48,14 @@ The plan was reviewed before circuit design by reading it against the requiremen
      - The power-down switch shunts iref to vss, and the bench reference has its own supply.
      - ``ipd`` row at fast (prints iref_v)
    * - R8
-     - The A-weighted budget named only header flicker, while quantization takes 50 to 75% of the allowed noise.
+     - The A-weighted budget named only header flicker, while quantization takes 50 to 75% of the allowed noise by the plan's budget.
      - medium
      - The noise budget counts quantization, ring devices and header flicker together. Header flicker is reduced by a 240 um2 source device.
      - ``snr_a`` stretch row (open)
    * - R9
      - The capsule drives ph2 beyond the rails, so the ph2 restorer sees its input below vss and above vring.
      - medium
-     - The restorer's first stage runs on vring and was tested with ph2 swinging from -0.6 V to vring + 0.6 V. The sense bench prints the extremes of ph1 and ph2.
+     - The restorer's first stage runs on vring. Its unit bench ``bench/restore.sp`` drives it from -0.6 V to vring + 0.6 V, and is not part of the sign-off configuration or CI. The sense bench prints the extremes of ph1 and ph2.
      - ``sense`` extremes, ``bench/restore.sp``, design notes
    * - S1
      - f0 moves continuously with process, supply and temperature and crosses keep-out bands between the sign-off corners, so a part between them can miss 50 dB while the ``sqnr`` row passes.

@@ -1,10 +1,10 @@
 # Design notes
 
-Each entry is a failure met while designing sukcco, with its cause and the fix taken. Figures are from the schematic at the corner named.
+Each entry is a failure met while designing sukcco, with its cause and the fix taken. Every figure is from the schematic with estimated wire and pad loads. Figures of the final sizes come from the sign-off run of the README. Figures of sizes that were tried and dropped come from single `signoff sim signoff/sukcco.toml sense --corner C` runs of those sizes, whose netlists were not kept.
 
 ## Rail voltage and f0 at tt
 
-The first ring used 2 um NMOS and 4 um PMOS devices with a header ratio of 4.41. It put f0 at tt at 14.58 MHz, between the keep-out bands, but the rail settled at 0.61 V, below the 0.65 to 0.7 V of the plan. Because the capsule dominates the ring capacitance, narrower ring devices raise the rail at nearly the same frequency. With 1.5 um and 3 um devices the rail rose to 0.64 V at 14.46 MHz, and with 1 um and 2 um devices to 0.69 V at 14.19 MHz, inside the band around 14.30 MHz. The ring kept 1.25 um and 2.5 um devices between the two, and the header ratio was raised to 4.5 to move f0 up into the next gap. The `sense` run at tt now gives 14.597 MHz, 11.89 kHz/fF and a rail of 0.665 V, 170 kHz clear of the band around 14.30 MHz and 126 kHz clear of the band around 14.85 MHz.
+The first ring used 2 um NMOS and 4 um PMOS devices with a header ratio of 4.41. In the CI sign-off run of that version it put f0 at tt at 14.58 MHz, between the keep-out bands, but the rail settled at 0.61 V, below the 0.65 to 0.7 V of the plan. Because the capsule dominates the ring capacitance, narrower ring devices raise the rail at nearly the same frequency. With 1.5 um and 3 um devices the rail rose to 0.64 V at 14.46 MHz, and with 1 um and 2 um devices to 0.69 V at 14.19 MHz, inside the band around 14.30 MHz. The ring kept 1.25 um and 2.5 um devices between the two, and the header ratio was raised to 4.5 to move f0 up into the next gap. The `sense` run at tt now gives 14.597 MHz, 11.89 kHz/fF and a rail of 0.665 V, 170 kHz clear of the band around 14.30 MHz and 126 kHz clear of the band around 14.85 MHz.
 
 The bands are k times 9 fF plus 20 kHz either side of every multiple of 550 kHz, so at 12 kHz/fF each band is about 250 kHz wide and the gaps between them are only about 300 kHz.
 
