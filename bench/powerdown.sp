@@ -1,8 +1,9 @@
-sukcco powerdown: analog supply current with en low
+sukcco powerdown: analog supply current after the front end is powered down from running
 
 .include ../ip/sukcco_analog.sp
 
 .param vdd=1.2
+.param tpre=1u tpre_end=1.545u toff=4u
 
 * the reference has its own supply, so vdda carries the circuit alone
 vdda vdda 0 {vdd}
@@ -10,10 +11,10 @@ vref vref 0 {vdd}
 iref vref iref 5u
 cref iref 0 1p
 
-* en and pre held low by the logic
-ven en_src 0 0
+* a running window first, so power-down starts from a charged rail
+ven en_src 0 pwl(0 0 {tpre} 0 {tpre+1n} {vdd} {toff} {vdd} {toff+1n} 0)
 ren en_src en 1k
-vpre pre_src 0 0
+vpre pre_src 0 pwl(0 0 {tpre} 0 {tpre+1n} {vdd} {tpre_end} {vdd} {tpre_end+1n} 0)
 rpre pre_src pre 1k
 
 xdut vdda 0 iref en pre sns_bp sns_mb clk1 clk2 clk3 clk4 clk5 sukcco_analog
@@ -32,11 +33,12 @@ rbond_mb sns_mb nmem 1
 rbond_sub sns_mb nsub 1
 cp2 nmem nsub 2p
 
-.tran 5n 5u
+.tran 5n 9u
 
-.meas tran ipd_avg avg i(vdda) from=3u to=5u
+.meas tran vring_run_v avg v(xdut.vring) from=3u to={toff}
+.meas tran ipd_avg avg i(vdda) from=7u to=9u
 .meas tran ipd_ua param='-ipd_avg*1e6'
-.meas tran vring_pd_v avg v(xdut.vring) from=3u to=5u
-.meas tran iref_v avg v(iref) from=3u to=5u
+.meas tran vring_pd_v avg v(xdut.vring) from=7u to=9u
+.meas tran iref_v avg v(iref) from=7u to=9u
 
 .end

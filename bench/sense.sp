@@ -5,8 +5,10 @@ sukcco sense: rest frequency and sensitivity from static capsule steps
 .param vdd=1.2
 .param cm=0.8p step=9f
 .param tpre=1u tpre_end=1.545u
-.param tw=1.5u tgap=0.3u
-.param t0=3u t1={t0+tw} t2={t1+tgap} t3={t2+tw} t4={t3+tgap} t5={t4+tw} t6={t5+tgap} t7={t6+tw}
+.param tw=1u thold=1u
+.param t0=3.2u t1={t0+tw} t2={t1+thold} t3={t2+tw} t4={t3+thold} t5={t4+tw} t6={t5+thold} t7={t6+tw}
+.csparam t0={t0}
+.csparam t1={t1}
 
 * supplies and reference
 vdda vdda 0 {vdd}
@@ -46,21 +48,24 @@ s2 nbp nstep2 sw2 0 step_switch
 cstep2 nstep2 nmem {step}
 .model step_switch sw vt=0.5 vh=0.1 ron=100 roff=1e12
 
-.tran 0.5n {t7+10n}
+.tran 0.5n {t7+50n}
 
-* twelve periods of a restored phase in each window
-.meas tran per_rest trig v(clk3) val={vdd/2} rise=1 td={t0} targ v(clk3) val={vdd/2} rise=13 td={t0}
-.meas tran per_up1 trig v(clk3) val={vdd/2} rise=1 td={t2} targ v(clk3) val={vdd/2} rise=13 td={t2}
-.meas tran per_down trig v(clk3) val={vdd/2} rise=1 td={t4} targ v(clk3) val={vdd/2} rise=13 td={t4}
-.meas tran per_up2 trig v(clk3) val={vdd/2} rise=1 td={t6} targ v(clk3) val={vdd/2} rise=13 td={t6}
-.meas tran f0_mhz param='12/per_rest/1e6'
-.meas tran f_up_mhz param='24/(per_up1+per_up2)/1e6'
-.meas tran f_down_mhz param='12/per_down/1e6'
+* eight periods of a restored phase in each window, so 8 MHz still fits
+.meas tran per_rest trig v(clk3) val={vdd/2} rise=1 td={t0} targ v(clk3) val={vdd/2} rise=9 td={t0}
+.meas tran per_up1 trig v(clk3) val={vdd/2} rise=1 td={t2} targ v(clk3) val={vdd/2} rise=9 td={t2}
+.meas tran per_down trig v(clk3) val={vdd/2} rise=1 td={t4} targ v(clk3) val={vdd/2} rise=9 td={t4}
+.meas tran per_up2 trig v(clk3) val={vdd/2} rise=1 td={t6} targ v(clk3) val={vdd/2} rise=9 td={t6}
+.meas tran f0_mhz param='8/per_rest/1e6'
+.meas tran f_up_mhz param='16/(per_up1+per_up2)/1e6'
+.meas tran f_down_mhz param='8/per_down/1e6'
 .meas tran k_khz_per_ff param='(f_down_mhz-f_up_mhz)*1e3/(2*step*1e15)'
 .meas tran drift_pct param='100*abs(per_up2-per_up1)/per_up1'
 
-* rail and header headroom over the rest window
+* rail, its dip at the capsule edges and header headroom over the rest window
 .meas tran vring_v avg v(xdut.vring) from={t0} to={t1}
+.meas tran vring_max max v(xdut.vring) from={t0} to={t1}
+.meas tran vring_min min v(xdut.vring) from={t0} to={t1}
+.meas tran rail_dip_mv param='(vring_max-vring_min)*1e3'
 .meas tran vcas_avg avg v(xdut.xheader.ncas) from={t0} to={t1}
 .meas tran vsd_source_v param='vdd-vcas_avg'
 .meas tran vsd_cascode_v param='vcas_avg-vring_v'
@@ -73,5 +78,15 @@ cstep2 nstep2 nmem {step}
 .meas tran ph2_max_v max v(sns_mb) from={t0} to={t7}
 .meas tran ph2_min_v min v(sns_mb) from={t0} to={t7}
 
+.control
+set num_threads=1
+run
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+echo "$&t0 $&t1" > sense_window.txt
+wrdata sense.dat v(clk1) v(clk2) v(clk3) v(clk4) v(clk5)
+quit
+.endc
 
 .end

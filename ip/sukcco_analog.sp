@@ -13,14 +13,6 @@ xrestore3 vdda vring vss ph3 clk3 sukcco_restore
 xrestore4 vdda vring vss ph4 clk4 sukcco_restore
 xrestore5 vdda vring vss ph5 clk5 sukcco_restore
 
-* wire loads, estimates until the ring is drawn
-cw1 sns_bp vss 15f
-cw2 sns_mb vss 15f
-cw3 ph3 vss 15f
-cw4 ph4 vss 15f
-cw5 ph5 vss 15f
-cwrail vring vss 20f
-
 * pad and bond, estimate
 cpad1 sns_bp vss 100f
 cpad2 sns_mb vss 100f

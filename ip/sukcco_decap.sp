@@ -1,7 +1,9 @@
 .subckt sukcco_decap vring vss
 
-* ring rail reservoir, about 9 pF
-xc1 vring vss cap_cmim w=55u l=55u
-xc2 vring vss cap_cmim w=55u l=55u
+* ring rail reservoir, about 36 pF, rail dip near 11 mV at a capsule edge
+xc1 vring vss cap_cmim w=75u l=80u
+xc2 vring vss cap_cmim w=75u l=80u
+xc3 vring vss cap_cmim w=75u l=80u
+xc4 vring vss cap_cmim w=75u l=80u
 
 .ends sukcco_decap

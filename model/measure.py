@@ -82,3 +82,37 @@ def count_error(ring_edges, frame_edges, sample_times, counts, frames=16, latenc
     frame_period = np.diff(frame_edges).mean()
     mean_count = counts[-frames:].mean()
     return abs(mean_count - phases * frame_period / ring_period), mean_count, ring_period, frame_period
+
+
+def edge_phases(reference, others):
+    """Mean position of each phase's rising edge within the reference cycle, in cycles.
+
+    Every whole cycle between two reference edges must hold exactly one edge of each other phase.
+    """
+    reference = np.asarray(reference, dtype=float)
+    if reference.ndim != 1 or reference.size < 2 or np.any(np.diff(reference) <= 0):
+        raise MeasureError("the reference needs two or more rising edges in order")
+    start, stop = reference[:-1], reference[1:]
+    phases = [0.0]
+    for edges in others:
+        edges = np.asarray(edges, dtype=float)
+        if edges.ndim != 1 or not np.all(np.isfinite(edges)):
+            raise MeasureError("edge times must be a list of numbers")
+        inside = (edges[None, :] >= start[:, None]) & (edges[None, :] < stop[:, None])
+        if np.any(inside.sum(axis=1) != 1):
+            raise MeasureError("a reference cycle holds no edge or several edges of one phase")
+        first = edges[np.argmax(inside, axis=1)]
+        phases.append(float(np.mean((first - start) / (stop - start))))
+    return np.array(phases)
+
+
+def edge_spread(phases):
+    """Largest distance of an edge from the evenly spaced set that fits the edges in the least-squares sense, in cycles."""
+    phases = np.asarray(phases, dtype=float)
+    if phases.ndim != 1 or phases.size < 2 or not np.all(np.isfinite(phases)):
+        raise MeasureError("two or more edge phases are needed")
+    if np.any((phases < 0) | (phases >= 1)):
+        raise MeasureError("edge phases must lie in one cycle")
+    ordered = np.sort(phases)
+    residual = ordered - np.arange(ordered.size) / ordered.size
+    return float(np.max(np.abs(residual - residual.mean())))

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from model.measure import MeasureError, count_error, decode, rising_edges, settle_time
+from model.measure import MeasureError, count_error, decode, edge_phases, edge_spread, rising_edges, settle_time
 
 
 def sine(frequency=10e6, phase=0.0, points=20001, stop=1e-6):
@@ -108,3 +108,59 @@ def test_count_error_needs_sixteen_frames():
     ring, frame, samples, counts = frames(68.5e-9)
     with pytest.raises(MeasureError):
         count_error(ring, frame, samples[:10], counts[:10])
+
+
+def ring_edges(phases, period=50e-9, cycles=12):
+    starts = np.arange(cycles) * period
+    return [starts + phase * period for phase in phases]
+
+
+def test_edge_phases_of_known_edges():
+    clustered = [0.0, 0.465, 0.878, 0.484, 0.944]
+    edges = ring_edges(clustered)
+    assert np.allclose(edge_phases(edges[0], edges[1:]), clustered, atol=1e-9)
+
+
+def test_edge_spread_of_known_sets():
+    assert edge_spread([0.0, 0.6, 0.2, 0.8, 0.4]) == pytest.approx(0.0, abs=1e-12)
+    # one edge 0.05 late: the fit moves by 0.01, so that edge sits 0.04 off
+    assert edge_spread([0.0, 0.6, 0.25, 0.8, 0.4]) == pytest.approx(0.04, abs=1e-12)
+    # the clustered edges of five equal stages are far from even
+    assert edge_spread([0.0, 0.465, 0.484, 0.878, 0.944]) > 0.1
+
+
+def test_edge_spread_takes_the_worst_edge_in_either_order():
+    early = edge_spread([0.0, 0.63, 0.2, 0.8, 0.41])
+    late = edge_spread([0.0, 0.6, 0.23, 0.81, 0.4])
+    assert early == pytest.approx(late, abs=1e-12)
+    assert early == pytest.approx(0.022, abs=1e-12)
+
+
+def test_edge_phases_see_a_swapped_phase():
+    even = [0.0, 0.6, 0.2, 0.8, 0.4]
+    edges = ring_edges(even)
+    swapped = edge_phases(edges[0], [edges[2], edges[1], edges[3], edges[4]])
+    assert np.allclose(swapped, [0.0, 0.2, 0.6, 0.8, 0.4], atol=1e-9)
+
+
+def test_garbled_edges_fail():
+    edges = ring_edges([0.0, 0.6, 0.2, 0.8, 0.4])
+    with pytest.raises(MeasureError):
+        edge_phases(edges[0][:1], edges[1:])
+    with pytest.raises(MeasureError):
+        edge_phases(edges[0][::-1], edges[1:])
+    with pytest.raises(MeasureError):
+        edge_phases(edges[0], [edges[1][::2], *edges[2:]])
+    doubled = np.sort(np.concatenate([edges[1], edges[1] + 1e-9]))
+    with pytest.raises(MeasureError):
+        edge_phases(edges[0], [doubled, *edges[2:]])
+    broken = edges[1].copy()
+    broken[3] = np.nan
+    with pytest.raises(MeasureError):
+        edge_phases(edges[0], [broken, *edges[2:]])
+    with pytest.raises(MeasureError):
+        edge_spread([0.0, 0.6, np.nan, 0.8, 0.4])
+    with pytest.raises(MeasureError):
+        edge_spread([0.0, 1.2, 0.2, 0.8, 0.4])
+    with pytest.raises(MeasureError):
+        edge_spread([])

@@ -1,0 +1,44 @@
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from model.measure import MeasureError, edge_phases, edge_spread, rising_edges  # noqa: E402
+
+folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+
+window = (folder / "ring_window.txt").read_text().split()
+if len(window) != 2:
+    sys.exit("ring_window.txt must hold the start and stop of the window")
+start, stop = (float(value) for value in window)
+
+table = np.loadtxt(folder / "ring_alone.dat", skiprows=1)
+if table.ndim != 2 or table.shape[1] != 7:
+    sys.exit(f"ring_alone.dat has {table.shape} values, 7 columns expected")
+time = table[:, 0]
+inside = (time >= start) & (time <= stop)
+threshold = table[inside, 1].mean() / 2
+edges = [rising_edges(time[inside], table[inside, column], threshold) for column in range(2, 7)]
+
+# settled when the two halves of the window give the same period
+first = edges[0]
+if first.size < 9:
+    sys.exit(f"{first.size} rising edges of ph1 in the window, 9 or more needed")
+periods = np.diff(first)
+half = periods.size // 2
+drift = abs(periods[half:].mean() / periods[:half].mean() - 1) * 100
+
+try:
+    phases = edge_phases(first, edges[1:])
+    spread = edge_spread(phases)
+except MeasureError as error:
+    sys.exit(f"edge spacing: {error}")
+
+print(f"f0_mhz = {1e-6 / periods.mean():.4f}")
+print(f"drift_pct = {drift:.4f}")
+for number, phase in enumerate(phases, start=1):
+    print(f"edge{number}_cycle = {phase:.5f}")
+print(f"edge_cycles = {periods.size}")
+print(f"edge_spread = {spread:.5f}")
