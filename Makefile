@@ -24,14 +24,41 @@ logic-bench: $(LOGIC)/sukcco_frame_tb.vvp
 tables:
 	$(PYTHON) tables/sweep.py
 
+.PHONY: layout layout-png
+
+layout:
+	$(PYTHON) layout/sukcco_layout.py build/layout
+
+layout-png:
+	$(PYTHON) layout/sukcco_layout.py build/layout --pictures doc
+
 test: logic
 	$(PYTHON) -m pytest -q tests
 
-check: test
+check: test layout
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config || exit 1; \
 	done
+
+CROSSINGS := slow,fast_low_supply,slow_best_passives,fast_worst_passives
+MODE_CHANGES := en_short_low,en_before_edge,en_after_edge
+RUN_JOBS ?= 3
+
+.PHONY: crossings mode-change
+
+# once each, outside CI; the figures are recorded in doc/design_notes.md
+crossings: layout
+	mkdir -p build
+	signoff sim signoff/runs/crossings.toml sense --corner $(CROSSINGS) --samples 0 -j $(RUN_JOBS) \
+	  --out build/crossings >build/crossings.log 2>&1; \
+	  status=$$?; cat build/crossings.log; exit $$status
+
+mode-change: logic layout
+	mkdir -p build
+	signoff sim signoff/runs/mode_change.toml mode_change --corner $(MODE_CHANGES) --samples 0 -j $(RUN_JOBS) \
+	  --out build/mode_change >build/mode_change.log 2>&1; \
+	  status=$$?; cat build/mode_change.log; exit $$status
 
 clean:
 	rm -rf build

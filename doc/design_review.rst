@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before circuit design by reading it against the requirements, looking for cases that fail in normal operation, at limits, at mode changes and against the budgets. A second reading added the cases S1 to S3. Each row gives the failing case, its severity, the fix taken and the test or run that covers it. A row is marked open where its test is not built yet.
+The plan was reviewed before circuit design by reading it against the requirements, looking for cases that fail in normal operation, at limits, at mode changes and against the budgets. A second reading added the cases S1 to S3, and the reading of the first transistor circuit added R10 to R16. Each row gives the failing case, its severity, the fix taken and the test or run that covers it. A row is marked open where its test is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -15,8 +15,8 @@ The plan was reviewed before circuit design by reading it against the requiremen
    * - R1
      - SQNR collapses when f0 lies near a multiple of f_frame / 5 (550 kHz), because the counter error turns into in-band tones. The plan's counter model gives 37 to 42 dB there with the capsule's edge pairs. No model of this project has run yet.
      - high
-     - The mirror ratio places f0 between keep-out bands of k 9 fF + 20 kHz around each multiple of 550 kHz. In the sign-off run of the README (schematic) f0 at tt is 14.60 MHz, between the bands at 14.30 and 14.85 MHz. At fast it is 20.40 MHz, inside the band at 20.35 MHz, which stays open.
-     - ``sqnr`` row (open, the model is not built)
+     - The keep-out frequency plan of the first circuit is retired, because f0 moves continuously over process, supply, temperature and mismatch (S1). The fix is even edge spacing (R10), with which tones reach the band only near multiples of 550 kHz and stay small. The model takes the measured edge times and reports the SQNR at each corner's f0 and its minimum over an f0 scan of 2.75 MHz.
+     - ``edge_spread`` and ``edge_spread_mismatch`` rows (``sense``); ``sqnr`` row and project row ``sqnr_any_f0`` (open, the model is not built)
    * - R2
      - The capsule stage carries most of the delay, so the five rising edges fall in pairs and, by the plan's estimate, a 16-frame count can err by up to 2.25 counts from quantization alone.
      - high
@@ -25,7 +25,7 @@ The plan was reviewed before circuit design by reading it against the requiremen
    * - R3
      - The header current read from equation (5) of the reference paper needs a rail above vdda and leaves no headroom for the cascoded header at 1.08 V and -20 C.
      - high
-     - The header current is sized from the measured charge per cycle. In the sign-off run of the README (schematic) the ring stages set the rail to 0.665 V at tt and 0.741 V at the slow corner, which leaves 0.34 V across the header at 1.08 V.
+     - The header current is sized from the measured charge per cycle. The ``sense`` run at slow prints the rail and the drop across each header device. The cascode gate bias splits the slow-corner headroom between the two devices (design notes, Header current and headroom).
      - ``sense`` at slow (prints vring_v, vsd_source_v and vsd_cascode_v), ``f0`` and ``k`` rows
    * - R4
      - A model fitted at rest and at plus and minus 9 fF and compared with the same points tests nothing, and vring moves with Cm.
@@ -41,7 +41,7 @@ The plan was reviewed before circuit design by reading it against the requiremen
      - ``pre`` from a two-flop synchroniser misses an en low time shorter than one frame, and a stopped frame clock or held reset leaves it high.
      - medium
      - A low en or rst_n asynchronously clears the synchroniser, ``pre`` is gated by both, and the pre-charge drives towards a target.
-     - logic testbench (short en low time, en near a frame edge, stopped frame clock, held reset); mode-change run on transistors (open)
+     - logic testbench (short en low time, en near a frame edge, stopped frame clock, held reset); ``make mode-change`` on transistors at typical (design notes, Mode changes)
    * - R7
      - If power-down opens the iref path, the bench reference charges the pin above vdda.
      - medium
@@ -55,13 +55,13 @@ The plan was reviewed before circuit design by reading it against the requiremen
    * - R9
      - The capsule drives ph2 beyond the rails, so the ph2 restorer sees its input below vss and above vring.
      - medium
-     - The restorer's first stage runs on vring. Its unit bench ``bench/restore.sp`` drives it from -0.6 V to vring + 0.6 V, and is not part of the sign-off configuration or CI. The sense bench prints the extremes of ph1 and ph2.
-     - ``sense`` extremes, ``bench/restore.sp``, design notes
+     - The restorer's first stage runs on vring. The ``restore`` bench drives it from -0.6 V to vring + 0.6 V at both ends of each corner's rail range. The ``sense`` bench prints the extremes of ph1 and ph2.
+     - ``restore_edges`` row at every corner, ``sense`` extremes
    * - S1
      - f0 moves continuously with process, supply and temperature and crosses keep-out bands between the sign-off corners, so a part between them can miss 50 dB while the ``sqnr`` row passes.
      - high
-     - The model's ``sqnr_db`` must be the minimum over an f0 scan of at least 2.75 MHz at each corner. A frame-synchronous dither of the header current is the candidate fix if that scan fails.
-     - ``sqnr`` row (open, rule recorded in the pending list)
+     - The keep-out plan is retired. The edges are made even (R10), and the model's project row ``sqnr_any_f0`` takes the minimum over an f0 scan of 2.75 MHz at each corner and over the mismatch samples.
+     - ``edge_spread`` rows; ``sqnr_any_f0`` (open, the model is not built)
    * - S2
      - ``frame_valid`` could be asserted from the first frame after wake-up, so up to 28 counts from an unsettled ring or from stale synchroniser samples are taken as valid.
      - medium
@@ -72,3 +72,38 @@ The plan was reviewed before circuit design by reading it against the requiremen
      - medium
      - The bench steps +9, -9 and +9 fF in equal windows and takes the +9 fF frequency as the mean of the outer two. The project's own row ``sense_settled`` fails the run when the outer two differ by more than 0.1%.
      - ``sense_settled`` row
+   * - R10
+     - With five equal stages the restored rising edges fall in two clusters (0, 0.465, 0.484, 0.878 and 0.944 of a cycle at tt in the first circuit), which no placement of f0 can make up for.
+     - high
+     - The stages are sized so that each gap between successive rising edges, one stage's falling delay plus the next stage's rising delay, is a fifth of a cycle. Every ring device is 0.5 um long or more, so the balance holds over the corners (design notes, Edge clusters of five equal stages).
+     - ``edge_spread`` row on ``sense`` at every corner; ``sqnr`` and ``sqnr_any_f0`` (open)
+   * - R11
+     - The restorer's power-down pull-up ``xpk`` conducted with ``xpsa`` into node ``a`` while the ring ran, a static current of 284 nA at tt and 389 nA at fast with the input high.
+     - low
+     - The pull-up is replaced by a weak NMOS latch that holds the last level in power-down and adds no static path while the ring runs.
+     - ``restore`` bench at every corner, project row ``restore_static``
+   * - R12
+     - Threshold mismatch of the weak stages moves the edges, and the mismatch run judged only k.
+     - high
+     - The weak devices have 0.75 to 9 um2 of gate each, and the edge spread is held in every one of the 20 mismatch samples.
+     - ``edge_spread_mismatch`` row (20 samples at tt)
+   * - R13
+     - With equal delays only the capsule stages' share of the half period scales with Cm, so k falls below the charge-balance figure by 1 - w/m.
+     - medium
+     - alpha, w and m were measured (3.3 to 3.4, 0.60 and about 3.7 to 4.4), and f0 was placed at 17 MHz or more at slow, so k stays at 13 kHz/fF or more at every corner on the schematic.
+     - ``k`` row at every corner; design notes, Charge weight, weak-stage share and drive exponent
+   * - R14
+     - A larger decap gives a rail time constant of 90 to 180 ns, so a capsule step held 1 to 1.75 us is under-read.
+     - medium
+     - The rail time constant is 120 to 145 ns with 36 pF, and each state is held 1 us, about seven time constants, before it is measured.
+     - ``sense_settled`` row; ``model_agreement`` (open)
+   * - R15
+     - The budget rows did not fit together (12 MHz at slow caps k near 12.6 kHz/fF, 60 uA gives 44 MHz at fast).
+     - medium
+     - With every ring device 0.5 um long or more, f0 spans only about 1.2 times over the corners, so a single header ratio of 9.5 puts f0 at 17.4 MHz at slow and 20.3 MHz at fast (schematic).
+     - ``f0`` and ``k`` rows at every corner
+   * - R16
+     - Stage 5 drives the gates of the strong stage 1, so identical weak stages leave the edges uneven.
+     - low
+     - Stage 5 has its own size (6/1.5 and 0.6/1.5 um), and stages 3 and 4 are identical in the schematic and in the layout.
+     - ``edge_spread`` row; ``ring_edge_spread`` row of the ring's own configuration

@@ -8,17 +8,17 @@ xp1 ph1 ph5 vring vring sg13_lv_pmos w=12.6u l=0.5u ng=2   ; with xn2, slews the
 xn1 ph1 ph5 vss vss sg13_lv_nmos w=3u l=0.5u ng=2          ; with xp2 on a ph1 fall, stage 1 gate kept small for stage 5
 
 * stage 2, drives ph2 (membrane and substrate)
-xp2 ph2 ph1 vring vring sg13_lv_pmos w=30u l=0.5u ng=4     ; strong, so ph2 tracks ph1 and the capsule swings 2 vring
-xn2 ph2 ph1 vss vss sg13_lv_nmos w=7.8u l=0.5u ng=4        ; sets the ph1 rise to ph3 rise pair with xp3
+xp2 ph2 ph1 vring vring sg13_lv_pmos w=34u l=0.5u ng=4     ; strong, so ph2 tracks ph1 and the capsule swings 2 vring
+xn2 ph2 ph1 vss vss sg13_lv_nmos w=12u l=0.5u ng=4         ; sets the ph1 rise to ph3 rise pair with xp3
 
 * stages 3 and 4, identical
-xp3 ph3 ph2 vring vring sg13_lv_pmos w=3.9u l=1.5u         ; 5.9 um2 for matching, p/n 7.8 for equal edge pairs
-xn3 ph3 ph2 vss vss sg13_lv_nmos w=0.5u l=1.5u             ; 0.75 um2 for matching, the weak side of each edge pair
+xp3 ph3 ph2 vring vring sg13_lv_pmos w=3.9u l=1.5u         ; 5.9 um2 for matching, p/n 9 for equal edge pairs
+xn3 ph3 ph2 vss vss sg13_lv_nmos w=0.42u l=1.5u            ; 0.63 um2 for matching, the weak side of each edge pair
 xp4 ph4 ph3 vring vring sg13_lv_pmos w=3.9u l=1.5u
-xn4 ph4 ph3 vss vss sg13_lv_nmos w=0.5u l=1.5u
+xn4 ph4 ph3 vss vss sg13_lv_nmos w=0.42u l=1.5u
 
 * stage 5, drives the stage 1 gates
-xp5 ph5 ph4 vring vring sg13_lv_pmos w=6u l=1.5u           ; load of stage 1, about 8 times a weak stage's gate
-xn5 ph5 ph4 vss vss sg13_lv_nmos w=0.6u l=1.5u             ; weak, lengthens the ph5 fall to ph1 rise pair
+xp5 ph5 ph4 vring vring sg13_lv_pmos w=4.4u l=1.5u         ; lengthens the ph3 rise to ph5 rise pair
+xn5 ph5 ph4 vss vss sg13_lv_nmos w=0.5u l=1.5u             ; weak, lengthens the ph4 rise to ph1 rise pair
 
 .ends sukcco_ring

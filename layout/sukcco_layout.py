@@ -305,37 +305,43 @@ def restore(library):
     left_edge = -0.40
 
     # level shifter pmos: xpa, xpsa, xpsb, xpb share a strip (ua and ub uncontacted), xpo beside it
-    upper = mos(cell, "p", 0.0, [(0.15, 0.25), (0.15, 2.0), (0.15, 2.0), (0.15, 0.25)], bare=(1, 3), spread=0.3)
-    output = mos(cell, "p", 0.0, [(0.3, 0.2)], x=upper.x1 + 0.21, spread=0.3)
+    # xpsa stands off xpa so that the b contact on the xpa gate clears the a drain below
+    upper = mos(cell, "p", 0.0, [(0.15, 0.25), (0.15, 1.0), (0.15, 2.0), (0.15, 0.25)], at=[0.53, 1.2, 2.96, 5.26],
+                bare=(1, 3), spread=0.3)
+    output = mos(cell, "p", 0.0, [(0.3, 0.13)], x=upper.x1 + 0.21, spread=0.3)
     right_edge = output.x1 + 0.41
     columns = upper.gates + output.gates
 
-    # level shifter nmos: xna, xma, xmb, xnb, xno, each under its pmos partner
-    lower_y = -1.95
-    lower_at = [x0 + (x1 - x0) / 2 - length / 2 for (x0, x1), length in zip(columns, (0.25, 0.25, 0.25, 0.25, 0.2))]
-    lower = mos(cell, "n", lower_y, [(0.15, 0.25), (0.3, 0.25), (0.3, 0.25), (0.15, 0.25), (0.15, 0.2)],
-                at=lower_at, spread=0.3)
+    # level shifter nmos: xna, xma, xmb, xnb, xno, each centred under its pmos partner
+    lower_y = -2.15
+    lower_fingers = [(0.15, 0.13), (0.4, 0.35), (0.3, 0.35), (0.15, 0.13), (0.15, 0.2)]
+    lower_at = [middle(column) - length / 2 for column, (_, length) in zip(columns, lower_fingers)]
+    lower = mos(cell, "n", lower_y, lower_fingers, at=lower_at, spread=0.3)
 
     # xnf under the foot, vss on its left
-    foot_y = -2.55
-    foot = mos(cell, "n", foot_y, [(0.3, 0.25)], x=lower.sd[2] - 1.16, spread=0.3)
+    foot_y = -2.9
+    foot = mos(cell, "n", foot_y, [(0.6, 0.35)], x=lower.sd[2] - 1.26, spread=0.3)
 
     # input buffer: xn2 and xn1 below the vss rail, xp2 and xp1 in the vring well under them
-    buffer_n = mos(cell, "n", -4.28, [(0.3, 0.3), (0.3, 0.3)], x=middle(columns[1]) - 0.15, spread=0.3)
-    buffer_y = -5.95
-    buffer_widths = (0.8, 0.6)
-    buffer_p = mos(cell, "p", buffer_y, [(width, 0.25) for width in buffer_widths],
-                   at=[x0 + 0.025 for x0, _ in buffer_n.gates], spread=0.325)
+    inbuf_x, inb_x = middle(columns[1]), middle(columns[2])
+    spread = 0.33
+    buffer_n_y = -5.08
+    buffer_n = mos(cell, "n", buffer_n_y, [(0.15, 0.13), (0.9, 0.5)],
+                   at=[inbuf_x + CONT_SIZE / 2 + spread, inb_x - CONT_SIZE / 2 - spread - 0.5], spread=spread)
+    buffer_y = -6.95
+    buffer_p = mos(cell, "p", buffer_y, [(0.6, 0.13), (0.2, 0.35)],
+                   at=[buffer_n.gates[0][0], middle(buffer_n.gates[1]) - 0.175], spread=spread)
 
-    # gate columns through the channels, the long pmos gates narrowing below their contacts
+    # gate columns, each narrowing to its nmos length outside the channels
     level_a, level_b, level_c = -0.45, -0.95, -1.45
-    for (x0, x1), (n0, n1) in zip(columns, lower.gates):
-        bottom = level_c - 0.15 if x1 - x0 > 1 else lower_y
-        box(cell, POLY, x0, -0.2, x1, bottom)
-        box(cell, POLY, n0, bottom, n1, lower_y)
-    for (x0, x1), width in zip(buffer_n.gates, buffer_widths):
-        box(cell, POLY, x0, buffer_n.y0, x1, buffer_y + width / 2 + GATE_END)
+    for index, ((x0, x1), (n0, n1)) in enumerate(zip(columns, lower.gates)):
+        neck = level_c - 0.15 if x1 - x0 > 0.5 else lower_y + lower_fingers[index][0] / 2 + GATE_END
+        box(cell, POLY, x0, -0.2, x1, neck)
+        if index != 2:
+            box(cell, POLY, n0, neck, n1, lower_y)
     box(cell, POLY, columns[3][0], level_a - 0.15, columns[4][1], level_a + 0.15)
+    n0, n1 = buffer_n.gates[0]
+    box(cell, POLY, n0, buffer_n_y, n1, buffer_y)
 
     # a: xpa and xma drains, xpb, xnb, xpo and xno gates
     stub(cell, upper.sd[0], level_a, upper.sd_span[0][0])
@@ -355,13 +361,21 @@ def restore(library):
     via(cell, upper.sd[4], level_b)
     track(cell, middle(columns[0]), upper.sd[4], level_b)
 
-    # inbuf and inb: contacts on the long gates, metal2 down to the buffer drains
-    for region in (0, 2):
-        x = buffer_n.sd[region]
-        poly_contact(cell, x, level_c)
-        via(cell, x, level_c)
-        stub(cell, x, buffer_n.y0 + 0.15, level_c, level=2)
-        via(cell, x, buffer_n.y0 + 0.15)
+    # inbuf: contact on the xpsa gate, metal2 down to the buffer drains
+    via_y = buffer_n.y0 + 0.15
+    poly_contact(cell, inbuf_x, level_c)
+    via(cell, inbuf_x, level_c)
+    stub(cell, inbuf_x, via_y, level_c, level=2)
+    via(cell, inbuf_x, via_y)
+
+    # inb: contact on the xmb gate below its channel, metal2 down to the buffer drains
+    inb_y = lower_y - 0.15 - CONT_ACTIV - CONT_SIZE / 2
+    n0, n1 = lower.gates[2]
+    box(cell, POLY, n0, inb_y, n1, lower_y)
+    poly_contact(cell, inb_x, inb_y)
+    via(cell, inb_x, inb_y)
+    stub(cell, inb_x, via_y, inb_y, level=2)
+    via(cell, inb_x, via_y)
 
     # out
     stub(cell, output.sd[1], lower.sd_span[5][1], output.sd_span[1][0])
@@ -370,19 +384,24 @@ def restore(library):
     stub(cell, lower.sd[2], foot.sd_span[1][1], lower.sd_span[2][0])
 
     # buffer: drains joined across the channel, inb gate over to its drain, in on metal2
-    level_in, level_inb = -4.67, -5.18
+    level_in = buffer_n.y0 - 0.24
+    level_inb = level_in - 0.51
     stub(cell, buffer_n.sd[0], buffer_p.sd_span[0][1], buffer_n.sd_span[0][0])
     stub(cell, buffer_n.sd[2], buffer_p.sd_span[2][1], buffer_n.sd_span[2][0])
+    n0, n1 = buffer_n.gates[1]
+    p0, p1 = buffer_p.gates[1]
+    box(cell, POLY, n0, buffer_n.y0, n1, level_in)
+    box(cell, POLY, p0, level_in, p1, buffer_y)
     poly_contact(cell, middle(buffer_n.gates[0]), level_inb)
     box(cell, METAL[1], middle(buffer_n.gates[0]), level_inb - 0.13, buffer_n.sd[2], level_inb + 0.13)
     poly_contact(cell, middle(buffer_n.gates[1]), level_in)
     via(cell, middle(buffer_n.gates[1]), level_in)
-    in_pin = box(cell, METAL[2], buffer_n.gates[1][1] - 0.57, level_in - 0.18, buffer_n.gates[1][1], level_in + 0.18)
+    in_pin = box(cell, METAL[2], n1 - 0.57, level_in - 0.18, n1, level_in + 0.18)
 
     # rails
     vdda = (0.46, 0.96)
-    vss = (-3.83, -3.33)
-    vring = (-7.12, -6.64)
+    vss = (-4.33, -3.83)
+    vring = (-8.02, -7.54)
     rail(cell, "n", left_edge, right_edge, *vdda)
     rail(cell, "p", left_edge, right_edge, *vss)
     rail(cell, "n", left_edge, right_edge, *vring)
@@ -396,8 +415,13 @@ def restore(library):
     stub(cell, buffer_n.sd[1], buffer_n.sd_span[1][1], vss[0])
     stub(cell, buffer_p.sd[1], vring[1], buffer_p.sd_span[1][0])
 
+    # xpsb gate to vss, down past the left of the xmb gate
+    tie_x = inb_x - 0.58
+    poly_contact(cell, tie_x, level_c)
+    stub(cell, tie_x, vss[1], level_c)
+
     # xnf gate to vring on metal3
-    gate_x, gate_y = middle(foot.gates[0]), -2.92
+    gate_x, gate_y = middle(foot.gates[0]), foot.y0 - 0.22
     box(cell, POLY, foot.gates[0][0], gate_y, foot.gates[0][1], foot.y0)
     poly_contact(cell, gate_x, gate_y)
     via(cell, gate_x, gate_y, 1, 3)
@@ -465,7 +489,7 @@ def ring(library):
     cell = library.new_cell("sukcco_ring")
 
     # pmos finger width, nmos finger width, length, fingers
-    stages = [(6.3, 1.5, 0.5, 2), (7.5, 1.95, 0.5, 4), (3.9, 0.5, 1.5, 1), (3.9, 0.5, 1.5, 1), (6.0, 0.6, 1.5, 1)]
+    stages = [(6.3, 1.5, 0.5, 2), (8.5, 3.0, 0.5, 4), (3.9, 0.42, 1.5, 1), (3.9, 0.42, 1.5, 1), (4.4, 0.5, 1.5, 1)]
 
     # the gap between the strips holds the gate level and, below it, the ph5 return
     p_bottom = 0.0

@@ -1,20 +1,68 @@
 # Design notes
 
-Each entry is a failure met while designing sukcco, with its cause and the fix taken. Every figure is from the schematic with estimated wire and pad loads. Figures of the final sizes come from the sign-off run of the README. Figures of sizes that were tried and dropped come from single `signoff sim signoff/sukcco.toml sense --corner C` runs of those sizes, whose netlists were not kept.
+Each entry is a failure met while designing sukcco, with its cause and the fix taken. Figures of the final circuit come from the sign-off run named in the README. Figures of sizes that were tried and dropped come from single `signoff sim signoff/sukcco.toml sense --corner C --samples 0` runs on copies of the tree with those sizes, with the ring on its schematic and the estimated wire loads of the first circuit, whose netlists were not kept. Each such figure says so.
 
-## Rail voltage and f0 at tt
+## Edge clusters of five equal stages
 
-The first ring used 2 um NMOS and 4 um PMOS devices with a header ratio of 4.41. In the CI sign-off run of that version it put f0 at tt at 14.58 MHz, between the keep-out bands, but the rail settled at 0.61 V, below the 0.65 to 0.7 V of the plan. Because the capsule dominates the ring capacitance, narrower ring devices raise the rail at nearly the same frequency. With 1.5 um and 3 um devices the rail rose to 0.64 V at 14.46 MHz, and with 1 um and 2 um devices to 0.69 V at 14.19 MHz, inside the band around 14.30 MHz. The ring kept 1.25 um and 2.5 um devices between the two, and the header ratio was raised to 4.5 to move f0 up into the next gap. The `sense` run at tt now gives 14.597 MHz, 11.89 kHz/fF and a rail of 0.665 V, 170 kHz clear of the band around 14.30 MHz and 126 kHz clear of the band around 14.85 MHz.
+The first circuit had five equal inverters. The stage that drives ph2 slewed the membrane over most of a half period, so the restored rising edges fell at 0, 0.465, 0.484, 0.878 and 0.944 of a cycle (tt, schematic), two clusters. The counter quantizes the ring phase at these edges, so no placement of f0 against the frame clock can make up for them (Edge spacing in the architecture). The keep-out frequency plan of the first circuit, which placed f0 between bands around the multiples of 550 kHz with a header ratio of 4.5, was retired with it.
 
-The bands are k times 9 fF plus 20 kHz either side of every multiple of 550 kHz, so at 12 kHz/fF each band is about 250 kHz wide and the gaps between them are only about 300 kHz.
+The fix sizes the stages for even edges. The distance between two successive restored rising edges is the delay of one stage's falling output plus the delay of the next stage's rising output. With the falling delay of stage i written as fi and the rising delay as ri, the five gaps are f2 + r3 (clk1 to clk3), f4 + r5 (clk3 to clk5), f1 + r2 (clk5 to clk2), f3 + r4 (clk2 to clk4) and f5 + r1 (clk4 to clk1). Each gap must be 0.2 of a cycle, so each pair is balanced, not each stage. Every delay appears in exactly one pair, and each is set by one device: fi by the NMOS and ri by the PMOS of stage i.
 
-## f0 at fast sits in a keep-out band (open)
+Four sizings were tried before the final one. The final sizes strengthen both devices of stage 2 and weaken the NMOS of stages 3 and 4 and both devices of stage 5 against the fourth, which gave 0.013, 0.019 and 0.012 in single runs on the schematic without wire estimates. The sign-off figures are in the README.
 
-At fast the same ratio gives 20.402 MHz with 15.63 kHz/fF, 52 kHz from 20.35 MHz, where the band reaches 161 kHz either side. The slow corner, at 11.297 MHz, clears its nearest band by 143 kHz. The three corners move at different rates with the header current. A straight-line estimate from runs at ratios of 4.32 and 4.5 found ratios that clear all three, but only with margins below about 100 kHz. The best of them, 4.7, was tried. It moved f0 at tt to 15.23 MHz, 34 kHz from the band around 15.40 MHz, and stopped the `sense` run at slow with a time step too small at node `iref`, whose cause was not traced. The ratio of 4.5 was kept. This stays open with the `sqnr` row, whose model must also scan f0 over 2.75 MHz at each corner. A frame-synchronous dither of the header current is the candidate fix.
+| attempt | sizes (w/l in um, pmos then nmos) | edge spread tt, slow, fast (cycles) | cause of the miss |
+|---|---|---|---|
+| capsule stages at minimum length | stage 1 10/0.13 and 5/0.13, stage 2 30/0.13 and 15/0.13, stages 3 and 4 1.9/1.5 and 0.4/1.5, stage 5 2.4/1.5 and 0.4/1.5, header ratio 6 | 0.040, 0.054, 0.023 | the two capsule stages took 0.46 of the cycle at slow, 0.40 at tt and 0.33 at fast |
+| every device at 0.5 um or more, first guess | stages 1 and 2 18/0.5 and 3/0.5, stages 3 and 4 3/2 and 0.5/2, stage 5 6/2 and 1/2, header ratio 6 | 0.046, 0.055, 0.034 | pairs not balanced yet (f5 + r1 at 0.13, f2 + r3 at 0.24), and f0 only 11.3 to 13.4 MHz |
+| as above, pairs balanced | stage 2 30/0.5 and 7.8/0.5, stages 3 and 4 3.9/1.5 and 0.5/1.5, stage 5 6/1.5 and 0.6/1.5, header ratio 9, 54 pF decap | 0.013, 0.019, 0.017 | met, then the decap, header ratio and cascode bias were set |
+| the same after the layouts, without the wire estimates | as above, header ratio 9.5, 36 pF, extracted ring, header and restorers | 0.019, 0.031, 0.009 | the 15 fF wire estimates had slowed the weak stages, so f4 + r5 fell to 0.15 of a cycle at slow and f1 + r2 rose to 0.25 |
 
-## Header headroom at slow
+The cause of the first miss is the drive of short devices over the corners. At vgs of 0.6 V the kit's NMOS carries 10.6, 25.4 and 49.3 uA/um at ss, tt and ff (with the corners' temperatures) at 0.13 um length, but 18.8, 22.4 and 23.7 uA/um at 1 um (`tables/gmid_nmos.csv`). The PMOS moves 6.7 times at 0.13 um and 2.4 times at 0.5 um and longer. With the capsule stages short and the weak stages long, the capsule pair slowed against the weak stages at slow and sped up at fast. Every ring device is now 0.5 um long or more, which also flattens f0 over the corners (17.4 to 20.3 MHz at a fixed header ratio, against 11.3 to 20.4 MHz before).
 
-Sizing the header current from equation (5) of the reference paper, as the plan first did, needs a ring rail above vdda at 1.08 V and -20 C. The current was instead set from the charge per cycle measured in the first ring run with the capsule, and the ring devices were kept wide enough that the rail stays below 0.75 V at slow. The `sense` run at slow gives a rail of 0.741 V and leaves 0.150 V across the source device and 0.189 V across the cascode at 1.08 V.
+## Charge weight, weak-stage share and drive exponent
+
+The charge balance was measured with the final ring at tt, slow and fast on the schematic, with the estimated wire loads, from `sense` runs at Cm of 0.6, 0.8 and 1.0 pF. The ring current was read through a zero-volt source in series with the header output, and the total charge per volt is C0 + alpha Cm = I / (f vring).
+
+| corner | ring current (uA) | C0 + alpha Cm at 0.6, 0.8, 1.0 pF (pF) | alpha | C0 (pF) | capsule share at 0.8 pF | k measured (kHz/fF) | k from charge balance alone (kHz/fF) |
+|---|---|---|---|---|---|---|---|
+| tt | 48.8 | 3.117, 3.796, 4.454 | 3.34 | 1.11 | 0.71 | 14.05 | 16.76 |
+| slow | 46.9 | 3.088, 3.784, 4.464 | 3.44 | 1.03 | 0.73 | 13.90 | 15.84 |
+| fast | 50.8 | 3.255, 3.923, 4.564 | 3.27 | 1.30 | 0.67 | 13.39 | 17.08 |
+
+The weak-stage share w of the half period, from the phase crossings at vring/2 at tt, is 0.60, and the capsule stages carry 0.40. The drive exponent m = d ln I / d ln vring is 3.7 from the ratio of measured to charge-balance k at tt (0.84 = 1 - w/m), and 4.4 from two header ratios at slow (9 and 9.5, 2.3 uA more ring current for 7.8 mV more rail). The ratio of measured to charge-balance k is 0.88 at slow and 0.78 at fast.
+
+C0 is about twice the budget of 50 fF a phase plus the pads and Cp1, because the 0.5 um capsule stages carry 19 um2 of gate on ph1 (stage 2) and 8 um2 on ph5 (stage 1), and stage 2's drains are wide. The capsule share of 0.67 to 0.73 is therefore below the plan's 0.75. The share target serves k, and k stays at 13 kHz/fF or more at every corner on the schematic because f0 was raised to 17 to 20 MHz, so the share was not pursued further.
+
+## Header current and headroom
+
+The header ratio was raised from 4.5 to 9.5 (about 49 uA in the ring at tt), which puts f0 at 17 MHz or more at slow for k of 13 kHz/fF or more, and at about 20 MHz at fast. The header devices were kept as drawn, so only the mirror's diode in `sukcco_bias` changed. At 1.08 V and -20 C the rail of 0.71 V left 0.118 V across the header source device and 0.258 V across its cascode, with the cascode gate diode at 3/2 um. A weaker diode (2/2.5 um) lowers the cascode gate and splits the headroom into 0.189 and 0.180 V. Diodes at 1/4, 1/3 and 1.5/4 um overshot, leaving the cascode at 0.05 to 0.07 V (runs at slow on copies of the tree).
+
+## Decap and rail time constant
+
+The rail must dip by at most 20 mV at a capsule edge. With 54 pF the dip was 7 to 8 mV, and 36 pF (four 75 by 80 um cap_cmim devices) gives about 11 mV. The rail time constant is the decap times the rail's small-signal resistance dV/dI, which two header ratios give as 3.4 kOhm at slow and 4.0 kOhm at fast, so tau is 120 to 145 ns. The `sense` bench holds every capsule state for 1 us, about seven time constants, before it measures. The `sense_settled` row shows what is left of the step.
+
+## Restorer static current and power-down state
+
+The first restorer set its latch in power-down with a weak PMOS from the vdda side of `xpsa` to node `a`, gated by vring. While the ring runs, vring lies well below vdda, so this device conducted whenever the phase was high, into node `a`, which `xma` held low. On the `restore` testbench the first restorer drew 133 nA at tt and 712 nA at fast with its input held high, against 0.07 and 3.8 nA with it held low (single ngspice runs of the testbench outside signoff with the corners' settings, schematic).
+
+No pull-up can fix this, because in power-down with the phase high every vdda node of the cell has the same level as in a running ring with the phase held high. Only vring differs, and a device that vring turns on in power-down still sees up to 0.9 V of gate drive at fast while the ring runs. The pull-up was therefore removed, and the cross-coupled NMOS `xna` and `xnb` make the latch static. In power-down it keeps the level the phase had when vring fell, with only leakage. The power-down cell holds ph3 low, so `clk1` and `clk4` stay high in power-down and the others low. The logic does not use these levels while `en` is low, and `frame_valid` waits 28 frames after a wake-up. A defined low in power-down would need a vdda-level enable into the restorer.
+
+The same testbench also showed a late rising edge on the capsule phase. A ramp from -0.6 V to the rail in 20 ns came out 1.57 ns later than a 3 ns edge at tt, because the input inverter and the second stage lagged the slow input. The devices on the counted edge were therefore made strong and the others minimum. The input NMOS is 0.9 by 0.5 um, because an lv NMOS at 0.35 V gate drive carries 2.66 uA/um at 0.5 um length against 0.22 uA/um at 0.13 um (tt). The input PMOS is left weak, so the trip lies below vring/2. The gate of `xpsb` moved to vss, so that `inb` drives only the second stage and `xmb`. The input load on a ring phase rose from 2.4 to 4.5 fF. The project row `restore_static` holds each restorer below 20 nA, so five restorers draw at most 0.1 uA, a third of the 0.3 uA power-down target at fast.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| static vdda current, input low / high (nA) | 0.125 / 0.086 | 0.0073 / 0.0087 | 7.87 / 6.96 |
+| power-down vdda current, rail at vss (nA) | 0.11 | 0.044 | 4.97 |
+| worst rising delay (ns) | 1.77 | 2.95 | 3.01 |
+| worst plain to capsule delay difference (ns) | 0.29 | 1.01 | 0.83 |
+| input load (fF) | 4.52 | 4.15 | 4.55 |
+| missing or extra edges and runts | 0 | 0 | 0 |
+
+The figures come from `signoff sim signoff/sukcco.toml restore --corner C --samples 0 --schematic`, on the schematic. The delay differences at slow and fast exceed the 0.3 ns aimed for, and they enter the edge spread that the `sense` bench measures with the restorers in place.
+
+## Power-down pull-down left off
+
+The planted fault that leaves off the vring pull-down of `sukcco_pdn` did not move `ipd`. The first power-down bench started with en low, so the rail was never charged, and even from a running state the floating rail draws nothing from vdda once the header is off, because the restorers and the ring only leak at a rail of 0.3 V. The bench now runs the front end for 2.5 us before en falls and reads the supply current and the rail 3 to 5 us later. A project row `pd_rail` holds the rail below 10 mV there, because a rail left charged gives a different start state at the next wake-up. The fault fails that row (the rail floats at 0.31 V at fast), and `ipd` is unchanged at 0.26 uA with or without it.
 
 ## Parameter name read as a function
 
@@ -22,11 +70,11 @@ A deck parameter named `ln` gave wrong values without an error, because ngspice 
 
 ## Parameters inside a control block
 
-A `.param` value is not visible to the commands of a `.control` block, so measurements written there read undefined values. The benches measure with `.meas` statements in the netlist, which see every `.param`.
+A `.param` value is not visible to the commands of a `.control` block, so measurements written there read undefined values. The benches measure with `.meas` statements in the netlist, which see every `.param`, and pass the few values that a control block needs with `.csparam`.
 
 ## Batch run repeated
 
-A deck that holds both a `.tran` line and a `.control` block with `run` simulated twice in batch mode, which doubled every bench time. The `sense`, `grounded` and `powerdown` benches hold no control block and rely on batch mode to run the analysis once. The `whole` bench needs a control block to write its waveforms, so it ends that block with `quit` after its one run.
+A deck that holds both a `.tran` line and a `.control` block with `run` simulated twice in batch mode, which doubled every bench time. Decks with a control block end it with `quit` after their one run.
 
 ## Co-simulation time reversal
 
