@@ -5,18 +5,19 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from model.measure import MeasureError, count_error, decode, rising_edges, settle_time  # noqa: E402
+from model.measure import MeasureError, count_error, decode, read_waves, rising_edges, settle_time  # noqa: E402
 
 SETTLED_WINDOW = 4e-6
 CLEAR_DELAY = 20e-9
 
 folder = Path(os.environ.get("SIGNOFF_DIR", "."))
 vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
-table = np.loadtxt(folder / "mode_change.dat", skiprows=1)
-if table.ndim != 2 or table.shape[1] != 14:
-    sys.exit(f"mode_change.dat has {table.shape} values, 14 columns expected")
-time, en, pre, clk3, clk_frame, valid = table[:, :6].T
-bits = table[:, 6:14].T
+try:
+    time, waves = read_waves(folder / "mode_change.dat", 13)
+except MeasureError as error:
+    sys.exit(str(error))
+en, pre, clk3, clk_frame, valid = waves[:5]
+bits = waves[5:]
 
 en_rise = rising_edges(time, en, vdd / 2)
 en_fall = rising_edges(time, -en, -vdd / 2)

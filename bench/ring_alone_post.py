@@ -5,22 +5,18 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from model.measure import MeasureError, edge_phases, edge_spread, rising_edges  # noqa: E402
+from model.measure import MeasureError, edge_phases, edge_spread, read_waves, read_window, rising_edges  # noqa: E402
 
 folder = Path(os.environ.get("SIGNOFF_DIR", "."))
 
-window = (folder / "ring_window.txt").read_text().split()
-if len(window) != 2:
-    sys.exit("ring_window.txt must hold the start and stop of the window")
-start, stop = (float(value) for value in window)
-
-table = np.loadtxt(folder / "ring_alone.dat", skiprows=1)
-if table.ndim != 2 or table.shape[1] != 7:
-    sys.exit(f"ring_alone.dat has {table.shape} values, 7 columns expected")
-time = table[:, 0]
+try:
+    start, stop = read_window(folder / "ring_window.txt")
+    time, waves = read_waves(folder / "ring_alone.dat", 6)
+except MeasureError as error:
+    sys.exit(str(error))
 inside = (time >= start) & (time <= stop)
-threshold = table[inside, 1].mean() / 2
-edges = [rising_edges(time[inside], table[inside, column], threshold) for column in range(2, 7)]
+threshold = waves[0, inside].mean() / 2
+edges = [rising_edges(time[inside], wave[inside], threshold) for wave in waves[1:]]
 
 # settled when the two halves of the window give the same period
 first = edges[0]

@@ -5,18 +5,19 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from model.measure import count_error, decode, rising_edges, settle_time  # noqa: E402
+from model.measure import MeasureError, count_error, decode, read_waves, rising_edges, settle_time  # noqa: E402
 
 ENABLE = 1e-6
 SETTLED_WINDOW = 4e-6
 
 folder = Path(os.environ.get("SIGNOFF_DIR", "."))
 vdd = float(os.environ.get("SIGNOFF_VDD", "1.2"))
-table = np.loadtxt(folder / "whole.dat", skiprows=1)
-if table.ndim != 2 or table.shape[1] != 12:
-    sys.exit(f"whole.dat has {table.shape} values, 12 columns expected")
-time, clk3, clk_frame, valid = table[:, 0], table[:, 1], table[:, 2], table[:, 3]
-bits = table[:, 4:12].T
+try:
+    time, waves = read_waves(folder / "whole.dat", 11)
+except MeasureError as error:
+    sys.exit(str(error))
+clk3, clk_frame, valid = waves[:3]
+bits = waves[3:]
 
 ring = rising_edges(time, clk3, vdd / 2)
 settle, period = settle_time(ring[ring > ENABLE], ENABLE, SETTLED_WINDOW)

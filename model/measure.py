@@ -1,5 +1,7 @@
 """Measurements on sampled waveforms: edge times, settling and frame counts."""
 
+from pathlib import Path
+
 import numpy as np
 
 
@@ -116,3 +118,27 @@ def edge_spread(phases):
     ordered = np.sort(phases)
     residual = ordered - np.arange(ordered.size) / ordered.size
     return float(np.max(np.abs(residual - residual.mean())))
+
+
+def read_waves(path, columns):
+    """Time and waveform columns that ngspice's wrdata wrote with one scale, checked for shape."""
+    path = Path(path)
+    try:
+        table = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"{path.name}: {error}") from error
+    if table.shape[0] < 2 or table.shape[1] != columns + 1:
+        raise MeasureError(f"{path.name} has {table.shape} values, {columns + 1} columns expected")
+    return table[:, 0], table[:, 1:].T
+
+
+def read_window(path):
+    """Start and stop of a measuring window that a deck wrote as two numbers."""
+    path = Path(path)
+    try:
+        values = [float(value) for value in path.read_text().split()]
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"{path.name}: {error}") from error
+    if len(values) != 2 or not values[0] < values[1]:
+        raise MeasureError(f"{path.name} must hold the start and stop of a window")
+    return values[0], values[1]

@@ -1,7 +1,11 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
-from model.measure import MeasureError, count_error, decode, edge_phases, edge_spread, rising_edges, settle_time
+from model.measure import (
+    MeasureError, count_error, decode, edge_phases, edge_spread, read_waves, read_window, rising_edges, settle_time,
+)
 
 
 def sine(frequency=10e6, phase=0.0, points=20001, stop=1e-6):
@@ -164,3 +168,38 @@ def test_garbled_edges_fail():
         edge_spread([0.0, 1.2, 0.2, 0.8, 0.4])
     with pytest.raises(MeasureError):
         edge_spread([])
+
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_read_waves_of_a_known_table():
+    time, waves = read_waves(CASES / "waves_two_columns.dat", 2)
+    assert np.allclose(time, [0.0, 1e-9, 2e-9])
+    assert np.allclose(waves[0], [0.0, 0.6, 1.2])
+    assert np.allclose(waves[1], [1.2, 0.6, 0.0])
+
+
+def test_garbled_tables_fail():
+    with pytest.raises(MeasureError):
+        read_waves(CASES / "waves_two_columns.dat", 3)
+    with pytest.raises(MeasureError):
+        read_waves(CASES / "waves_truncated.dat", 2)
+    with pytest.raises(MeasureError):
+        read_waves(CASES / "waves_not_a_number.dat", 2)
+    with pytest.raises(MeasureError):
+        read_waves(CASES / "waves_empty.dat", 2)
+    with pytest.raises(MeasureError):
+        read_waves(CASES / "no_such_file.dat", 2)
+
+
+def test_read_window(tmp_path):
+    window = tmp_path / "window.txt"
+    window.write_text("3.2E-06 4.2E-06\n")
+    assert read_window(window) == pytest.approx((3.2e-6, 4.2e-6))
+    for garbled in ("3.2E-06", "4.2E-06 3.2E-06", "3.2E-06 x", ""):
+        window.write_text(garbled)
+        with pytest.raises(MeasureError):
+            read_window(window)
+    with pytest.raises(MeasureError):
+        read_window(tmp_path / "missing.txt")

@@ -60,6 +60,24 @@ The same testbench also showed a late rising edge on the capsule phase. A ramp f
 
 The figures come from `signoff sim signoff/sukcco.toml restore --corner C --samples 0 --schematic`, on the schematic. The delay differences at slow and fast exceed the 0.3 ns aimed for, and they enter the edge spread that the `sense` bench measures with the restorers in place.
 
+## Corner crossings
+
+`make crossings` runs the `sense` bench once, without mismatch, at each crossing of the specification's ranges that the sign-off corners leave out, with the ring, header and restorers extracted (`signoff sim signoff/runs/crossings.toml sense`, on commit f545340). Slow and cold is the slow corner itself. Every crossing meets the `f0`, `k`, `sense_settled` and `edge_spread` rows, so no case needed mending.
+
+| figure | slow and cold (ss, 1.08 V, -20 C, worst-case passives) | fast and hot at 1.08 V (ff, 85 C, best-case passives) | ss with best-case passives (1.08 V, -20 C) | ff with worst-case passives (1.32 V, 85 C) |
+|---|---|---|---|---|
+| f0 (MHz) | 18.383 | 21.074 | 18.464 | 21.325 |
+| k (kHz/fF) | 14.64 | 13.56 | 14.69 | 13.72 |
+| edge spread (cycles) | 0.0178 | 0.0125 | 0.0179 | 0.0127 |
+| restored rising edges clk1 to clk5 (cycles) | 0, 0.621, 0.229, 0.811, 0.394 | 0, 0.581, 0.196, 0.801, 0.391 | 0, 0.621, 0.229, 0.812, 0.394 | 0, 0.580, 0.195, 0.800, 0.390 |
+| vring (V) | 0.700 | 0.612 | 0.701 | 0.616 |
+| rail dip (mV) | 9.2 | 10.7 | 11.2 | 8.9 |
+| header source and cascode drop (V) | 0.189, 0.191 | 0.235, 0.233 | 0.189, 0.190 | 0.244, 0.461 |
+| ph1 min to max (V) | 0.005 to 0.689 | 0.011 to 0.594 | 0.005 to 0.690 | 0.011 to 0.598 |
+| ph2 min to max (V) | -0.188 to 0.851 | -0.057 to 0.653 | -0.187 to 0.852 | -0.057 to 0.655 |
+
+The supply has little effect, because the header current comes from iref. Fast at 1.08 V is the lowest k (13.56 kHz/fF) and the headroom at slow is unchanged by the passives. ph2 swings 0.19 V below vss and 0.15 V above vring at most, well inside the 0.6 V that review R9 allowed for.
+
 ## Power-down pull-down left off
 
 The planted fault that leaves off the vring pull-down of `sukcco_pdn` did not move `ipd`. The first power-down bench started with en low, so the rail was never charged, and even from a running state the floating rail draws nothing from vdda once the header is off, because the restorers and the ring only leak at a rail of 0.3 V. The bench now runs the front end for 2.5 us before en falls and reads the supply current and the rail 3 to 5 us later. A project row `pd_rail` holds the rail below 10 mV there, because a rail left charged gives a different start state at the next wake-up. The fault fails that row (the rail floats at 0.31 V at fast), and `ipd` is unchanged at 0.26 uA with or without it.
