@@ -5,7 +5,7 @@ PYTHON ?= python3
 
 .PHONY: all logic logic-bench tables test check clean
 
-all: logic
+all: logic layout
 	signoff sim $(CONFIG) sense grounded whole powerdown --corner tt --samples 0
 
 logic: $(LOGIC)/sukcco_frame_cosim.vvp $(LOGIC)/sukcco_frame_tb.vvp

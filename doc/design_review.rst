@@ -100,7 +100,7 @@ The plan was reviewed before circuit design by reading it against the requiremen
    * - R15
      - The budget rows did not fit together (12 MHz at slow caps k near 12.6 kHz/fF, 60 uA gives 44 MHz at fast).
      - medium
-     - With every ring device 0.5 um long or more, f0 spans only about 1.2 times over the corners, so a single header ratio of 9.5 puts f0 at 17.4 MHz at slow and 20.3 MHz at fast (schematic).
+     - With every ring device 0.5 um long or more, f0 spans only about 1.2 times over the corners, so a single header ratio of 9.5 puts f0 at 18.38 MHz at slow and 21.50 MHz at fast (CI run of commit 348a043, ring, header and restorers extracted).
      - ``f0`` and ``k`` rows at every corner
    * - R16
      - Stage 5 drives the gates of the strong stage 1, so identical weak stages leave the edges uneven.

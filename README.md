@@ -26,13 +26,13 @@ The circuit follows the cross-connected sensor of "An Unbiased MEMS Capacitance-
 
 | cell | source | contents |
 |---|---|---|
-| sukcco_ring | `ip/sukcco_ring.sp` | five equal inverters on the starved rail `vring` |
-| sukcco_header | `ip/sukcco_header.sp` | cascoded PMOS current source from vdda to vring |
-| sukcco_restore | `ip/sukcco_restore.sp` | level restorer from the vring swing to vdda logic levels, five instances |
+| sukcco_ring | `ip/sukcco_ring.sp` | five inverters on the starved rail `vring`, sized for evenly spaced rising edges, drawn |
+| sukcco_header | `ip/sukcco_header.sp` | cascoded PMOS current source from vdda to vring, drawn |
+| sukcco_restore | `ip/sukcco_restore.sp` | level restorer from the vring swing to vdda logic levels, five instances, drawn |
 | sukcco_bias | `ip/sukcco_bias.sp` | iref input diode with rppd degeneration, header and cascode gate bias, cap_cmim on vbp |
 | sukcco_pdn | `ip/sukcco_pdn.sp` | power-down switches, rail pre-charge and defined start state |
 | sukcco_decap | `ip/sukcco_decap.sp` | cap_cmim from vring to vss |
-| sukcco_analog | `ip/sukcco_analog.sp` | the analog top with its pins and the estimated wire and pad loads |
+| sukcco_analog | `ip/sukcco_analog.sp` | the analog top with its pins and the estimated pad loads |
 | sukcco_frame | `rtl/sukcco_frame.sv` | counters, synchronisers, differences, sum, `frame_valid` and `pre` |
 | sukcco_gray_counter | `rtl/sukcco_gray_counter.sv` | 5-bit Gray counter on one phase |
 
@@ -54,53 +54,80 @@ The circuit follows the cross-connected sensor of "An Unbiased MEMS Capacitance-
 
 ## Results
 
-All figures below come from the schematic with estimated wire and pad loads, in the run of `make check` that landed this version (`signoff run signoff/sukcco.toml` on a clean clone, 2026-12-22). No layout is drawn yet, so there is no extracted figure. The sign-off verdict of that run is SIGNOFF OPEN.
+All figures below come from the run of `.ci/run` on a clean clone of commit 348a043 (`signoff run signoff/sukcco.toml`, 2026-12-22), whose sign-off verdict is SIGNOFF OPEN. In every bench the ring, header and restorers are extracted from their drawn layouts, and the bias, power-down and decap cells, which are not drawn, are on their schematics with the estimated pad loads. signoff labels these figures "schematic" because part of the netlist is schematic. The `restore` rows simulate the extracted restorer alone.
 
 | row | figure | limit | tt | slow | fast |
 |---|---|---|---|---|---|
-| f0 | rest frequency, capsule at 0.8 pF (MHz) | 8 to 30 | 14.597 | 11.297 | 20.402 |
-| k | rest sensitivity from +9 fF and -9 fF steps (kHz/fF) | at least 6 | 11.89 | 10.03 | 15.63 |
-| k_mismatch | worst of 20 mismatch samples (kHz/fF) | at least 6 | 11.82 | | |
-| ccs_gain | cross-connected over grounded sensitivity | at least 1.5 | 5.04 | | |
-| settle | enable to a period within 1% (us) | at most 10 | 0.698 | 0.769 | 0.712 |
-| idd | supply current, reference counted (uA) | at most 150 | 41.2 | | |
-| ipd | power-down current (uA) | at most 1 | | | 0.248 |
-| function_typical, function | mean count error over 16 frames (counts a frame) | at most 0.5 | 0.091 | 0.027 | 0.006 |
-| sense_settled | difference of the two +9 fF windows (%) | at most 0.1 | 0.0013 | 0.0001 | 0.0036 |
+| f0 | rest frequency, capsule at 0.8 pF (MHz) | 8 to 30 | 20.172 | 18.383 | 21.499 |
+| k | rest sensitivity from +9 fF and -9 fF steps (kHz/fF) | at least 6 | 14.70 | 14.64 | 13.78 |
+| k_mismatch | worst of 20 mismatch samples (kHz/fF) | at least 6 | 14.64 | | |
+| ccs_gain | cross-connected over grounded sensitivity | at least 1.5 | 3.35 | | |
+| settle | enable to a period within 1% (us) | at most 10 | 1.057 | 0.895 | 1.082 |
+| idd | supply current, reference counted (uA) | at most 150 | 67.3 | | |
+| ipd | power-down current (uA) | at most 1 | | | 0.264 |
+| function_typical, function | mean count error over 16 frames (counts a frame) | at most 0.5 | 0.016 | 0.001 | 0.003 |
+| sense_settled | difference of the two +9 fF windows (%) | at most 0.1 | 0.0003 | 0.0010 | 0.00003 |
+| edge_spread | largest distance of a restored rising edge from an even set (cycles) | at most 0.03 | 0.0117 | 0.0178 | 0.0132 |
+| edge_spread_mismatch | worst of 20 mismatch samples (cycles) | at most 0.03 | 0.0141 | | |
+| pd_rail | ring rail 3 us after power-down from running (mV) | at most 10 | 0.0014 | 0.0008 | 0.0056 |
+| restore_static | static vdda current of one restorer (nA) | at most 20 | 0.12 | 0.009 | 7.86 |
+| restore_edges | missing or extra edges and runts of one restorer | 0 | 0 | 0 | 0 |
 | logic_bench | failures of the logic testbench | 0 | 0 | | |
 | logic_reset | unknown outputs after reset | 0 | 0 | | |
 
-An empty cell is a corner at which the specification sets no limit for that row. The mismatch samples range from 11.82 to 12.25 kHz/fF.
+An empty cell is a corner at which the specification sets no limit for that row. The rows `edge_spread`, `edge_spread_mismatch`, `sense_settled`, `pd_rail`, `restore_static` and `restore_edges` are the project's own. Over the 20 mismatch samples k ranges from 14.64 to 14.93 kHz/fF and the edge spread from 0.0077 to 0.0141 cycle.
 
-The `sense` run at tt also gives a ring rail of 0.665 V, 0.172 V across the header source device and 0.363 V across its cascode, and 36.2 uA from vdda. The capsule pins swing from 0.063 to 0.617 V on ph1 and from -0.166 to 0.873 V on ph2. At slow the rail is 0.741 V, which leaves 0.150 V and 0.189 V across the two header devices at 1.08 V, and ph2 swings from -0.272 to 1.043 V.
+| figure of the `sense` run | tt | slow | fast |
+|---|---|---|---|
+| restored rising edges clk1 to clk5 (cycles after clk1) | 0, 0.601, 0.215, 0.807, 0.395 | 0, 0.621, 0.229, 0.811, 0.394 | 0, 0.580, 0.195, 0.800, 0.391 |
+| ring rail vring (V) | 0.663 | 0.700 | 0.618 |
+| rail dip at the capsule edges (mV) | 9.8 | 9.2 | 10.9 |
+| drop across the header source device and its cascode (V) | 0.216, 0.321 | 0.189, 0.191 | 0.245, 0.457 |
+| vdda current (uA) | 62.3 | 59.3 | 66.1 |
+| ph1 swing (V) | 0.007 to 0.649 | 0.005 to 0.689 | 0.011 to 0.600 |
+| ph2 swing (V) | -0.118 to 0.749 | -0.188 to 0.851 | -0.057 to 0.659 |
 
-The `grounded` run at tt gives 14.596 MHz and 11.94 kHz/fF for the cross-connected capsule at 36.2 uA, and 23.71 MHz and 2.37 kHz/fF for the grounded capsule at 37.2 uA, with the same ring and header.
+The `grounded` run at tt gives 20.18 MHz and 14.57 kHz/fF for the cross-connected capsule at 62.3 uA, and 21.68 MHz and 4.35 kHz/fF for the grounded capsule at 62.6 uA, with the same ring and header.
 
-The `whole` run at tt gives a settled ring period of 68.54 ns and 26 valid frames, whose last 16 average 26.44 counts against 26.53 expected. The pre-charge pulse lasts 546 ns.
+The `whole` run gives settled ring periods of 49.54, 54.38 and 46.47 ns at tt, slow and fast, and 26 valid frames at each corner. At tt the last 16 frames average 36.69 counts against 36.70 expected. The pre-charge pulse lasts 546 ns.
 
-The `powerdown` run at fast holds vring at 6 uV and the iref pin at 1.7 mV.
+The `powerdown` run drives en low after 3 us of running and holds vring at 1.4 uV at tt and 5.6 uV at fast 3 us later, with the iref pin at 1.7 mV.
 
-The logic testbench reports no failure and no unknown output.
+The drawn cells pass DRC and LVS in their own configurations (`signoff/sukcco_ring.toml`, `signoff/sukcco_header.toml` and `signoff/sukcco_restore.toml`, SIGNOFF PASS in the same CI run), each with one row on the cell alone, judged on the extracted layout. The header row uses the schematic bias for its gate voltages.
 
-Rows that are not met yet are listed with their reasons in `signoff/pending`, which CI prints. They are the model rows (`sqnr`, `model_agreement`), the OpenROAD flow rows of the logic (`setup_slack`, `hold_slack`, `route`), the stretch row `snr_a`, the three layouts, the model, the datasheet and the four planted faults. At fast the schematic f0 lies inside a keep-out band of the frequency plan, which is open with the `sqnr` row (see the design notes).
+| cell | size (um) | extracted wiring (fF) | row | limit | tt | slow | fast |
+|---|---|---|---|---|---|---|---|
+| sukcco_ring | 18.02 x 14.41 | 22.4 | `ring_edge_spread`, raw phase crossings on a 50 uA rail (cycles) | at most 0.05 | 0.0133 | 0.0225 | 0.0115 |
+| sukcco_header | 44.28 x 9.84 | 87.0 | `header_compliance`, current change over vring 0.45 to 0.78 V (%) | at most 1 | 0.115 | 0.275 | 0.066 |
+| sukcco_restore | 8.43 x 9.38 | 8.8 | `restore_edges`, missing or extra edges at 28 MHz | 0 | 0 | 0 | 0 |
+
+The planted faults each fail their check in the same run: `sns_mb_on_ph3` fails `k`, `no_vring_pulldown` fails `pd_rail`, and `ph2_missing_via` fails the ring's LVS. The pictures of the layouts are `doc/layout_ring.png`, `doc/layout_header.png` and `doc/layout_restore.png`.
+
+Rows and parts that are not built yet are listed with their reasons in `signoff/pending`, which CI prints: the model and its rows (`sqnr`, `model_agreement`, the project row `sqnr_any_f0` and the stretch row `snr_a`), the OpenROAD flow of the logic and its rows (`setup_slack`, `hold_slack`, `route`), the datasheet, the Gray-code fault of the logic, and the model figure that the `sns_mb_on_ph3` fault must also move. The crossings, the mode-change runs and the design failures met on the way are in `doc/design_notes.md`.
 
 ## Use
 
-The project needs ngspice with its `d_cosim` model, Icarus Verilog, GNU make, Python 3 with numpy and pytest, the IHP SG13G2 PDK under `PDK_ROOT`, and `signoff`, the sign-off command of this machine. `signoff` runs the benches at every corner, judges each row against the locked limits of the specification and prints a verdict in its last line. Only SIGNOFF PASS is signed off.
+The project needs ngspice with its `d_cosim` model, Icarus Verilog, GNU make, Python 3 with numpy, pytest and gdstk, the IHP SG13G2 PDK under `PDK_ROOT`, and `signoff`, the sign-off command of this machine. `signoff` runs the benches at every corner, extracts the drawn cells, checks their DRC and LVS, judges each row against the locked limits of the specification and prints a verdict in its last line. Only SIGNOFF PASS is signed off.
 
 ```
 make
 ```
 
-builds the logic and runs the whole circuit at typical (the `sense`, `grounded`, `whole` and `powerdown` benches at tt) and prints their figures.
+builds the logic, draws the layouts and runs the whole circuit at typical (the `sense`, `grounded`, `whole` and `powerdown` benches at tt) and prints their figures.
 
 ```
 make check
 ```
 
-runs the unit tests and then `signoff run` on every configuration in `signoff/`. It fails on SIGNOFF FAIL. `.ci/run` installs the Python packages, checks that the tools are present, runs `make check` and prints `signoff/pending`. The CI run of this version took 679 s on 8 cores, of which the sign-off run took 677 s.
+runs the unit tests, draws the layouts and then runs `signoff run` on every configuration in `signoff/`. It fails on SIGNOFF FAIL. `.ci/run` installs the Python packages, checks that the tools are present, runs `make check` and prints `signoff/pending`. The CI run of commit 348a043 took 1663 s on 8 cores, most of it in the `spec` check of `signoff/sukcco.toml` (1244 s) and its planted faults (348 s). Its first minutes shared the machine with one `mode-change` simulation.
 
-`make tables` regenerates the gm/ID and inverter tables in `tables/` that the device sizes are read from.
+| target | what it does |
+|---|---|
+| `make layout` | draws `build/layout/sukcco_ring.gds`, `sukcco_header.gds` and `sukcco_restore.gds` with `layout/sukcco_layout.py` |
+| `make layout-png` | draws the layouts and renders the pictures in `doc/` |
+| `make crossings` | runs `sense` once at the corner crossings, outside CI (results in the design notes) |
+| `make mode-change` | runs the whole circuit with short en low times and enables next to a frame edge, outside CI (results in the design notes) |
+| `make tables` | regenerates the gm/ID and inverter tables in `tables/` that the device sizes are read from |
 
 ## Files
 
@@ -108,9 +135,10 @@ runs the unit tests and then `signoff run` on every configuration in `signoff/`.
 |---|---|
 | `ip/` | analog subcircuits, one cell a file |
 | `rtl/` | synthesisable SystemVerilog of the logic |
-| `bench/` | ngspice benches, the logic testbench and its `d_cosim` wrapper, the post-processing of the `whole` bench |
+| `layout/` | the gdstk script that draws the ring, header and restorer |
+| `bench/` | ngspice benches and their scripts, the logic testbench and its `d_cosim` wrapper |
 | `model/` | measurement code shared by the benches and tests |
 | `tables/` | generated sizing tables and their generator |
-| `tests/` | unit tests and their cases |
-| `signoff/` | sign-off configuration, the copy of the locked limits and the pending list |
-| `doc/` | design review table and design notes |
+| `tests/` | unit tests, their cases in `tests/cases/` and the planted faults in `tests/faults/` |
+| `signoff/` | the main configuration, one configuration for each drawn cell, the copy of the locked limits, the pending list, and in `signoff/runs/` the configurations of the runs outside CI |
+| `doc/` | design review table, design notes and layout pictures |

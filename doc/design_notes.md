@@ -17,7 +17,7 @@ Four sizings were tried before the final one. The final sizes strengthen both de
 | as above, pairs balanced | stage 2 30/0.5 and 7.8/0.5, stages 3 and 4 3.9/1.5 and 0.5/1.5, stage 5 6/1.5 and 0.6/1.5, header ratio 9, 54 pF decap | 0.013, 0.019, 0.017 | met, then the decap, header ratio and cascode bias were set |
 | the same after the layouts, without the wire estimates | as above, header ratio 9.5, 36 pF, extracted ring, header and restorers | 0.019, 0.031, 0.009 | the 15 fF wire estimates had slowed the weak stages, so f4 + r5 fell to 0.15 of a cycle at slow and f1 + r2 rose to 0.25 |
 
-The cause of the first miss is the drive of short devices over the corners. At vgs of 0.6 V the kit's NMOS carries 10.6, 25.4 and 49.3 uA/um at ss, tt and ff (with the corners' temperatures) at 0.13 um length, but 18.8, 22.4 and 23.7 uA/um at 1 um (`tables/gmid_nmos.csv`). The PMOS moves 6.7 times at 0.13 um and 2.4 times at 0.5 um and longer. With the capsule stages short and the weak stages long, the capsule pair slowed against the weak stages at slow and sped up at fast. Every ring device is now 0.5 um long or more, which also flattens f0 over the corners (17.4 to 20.3 MHz at a fixed header ratio, against 11.3 to 20.4 MHz before).
+The cause of the first miss is the drive of short devices over the corners. At vgs of 0.6 V the kit's NMOS carries 10.6, 25.4 and 49.3 uA/um at ss, tt and ff (with the corners' temperatures) at 0.13 um length, but 18.8, 22.4 and 23.7 uA/um at 1 um (`tables/gmid_nmos.csv`). The PMOS moves 6.7 times at 0.13 um and 2.4 times at 0.5 um and longer. With the capsule stages short and the weak stages long, the capsule pair slowed against the weak stages at slow and sped up at fast. Every ring device is now 0.5 um long or more, which also flattens f0 over the corners (17.4 to 20.3 MHz at a fixed header ratio with the schematic ring and wire estimates, against 11.3 to 20.4 MHz before).
 
 ## Charge weight, weak-stage share and drive exponent
 
@@ -78,9 +78,29 @@ The figures come from `signoff sim signoff/sukcco.toml restore --corner C --samp
 
 The supply has little effect, because the header current comes from iref. Fast at 1.08 V is the lowest k (13.56 kHz/fF) and the headroom at slow is unchanged by the passives. ph2 swings 0.19 V below vss and 0.15 V above vring at most, well inside the 0.6 V that review R9 allowed for.
 
+## Mode changes
+
+`make mode-change` runs the whole circuit with its logic in `d_cosim` at typical in three variants, with the ring, header and restorers extracted (`signoff sim signoff/runs/mode_change.toml mode_change`, on the circuit of commit f545340, with the file readers that commit 348a043 moved into `model/measure.py`). In the first, en rises at 1 us and is low for 200 ns from 14.0 us, between two frame clock edges, so no edge samples the low. In the other two, en rises 3 ns before and 3 ns after a frame clock edge. The figures after the last rising en are measured as in the `whole` bench.
+
+| figure | short low | en 3 ns before an edge | en 3 ns after an edge |
+|---|---|---|---|
+| pre-charge pulse after each rising en (ns) | 545.8, then 436.7 | 366.7 | 724.5 |
+| frame_valid high 20 ns after en falls | no | no low | no low |
+| settle time from the last rising en (us) | 0.884 | 0.648 | 1.298 |
+| settled ring period (ns) | 49.54 | 49.54 | 49.54 |
+| valid frames after the last rising en | 23 | 26 | 25 |
+| mean count over the last 16 valid frames, expected | 36.750, 36.703 | 36.750, 36.703 | 36.688, 36.703 |
+| mean count error (counts a frame) | 0.047 | 0.047 | 0.016 |
+
+Every rising en gives a full pre-charge pulse inside the window of 364 to 727 ns, and the two enables next to a frame edge give the shortest and the longest pulse that the two-flop synchroniser allows. The 200 ns low, which no frame edge sees, still clears the synchroniser and `frame_valid` and restarts the pulse. Every variant settles within 1.3 us and counts within 0.05 count a frame.
+
 ## Power-down pull-down left off
 
 The planted fault that leaves off the vring pull-down of `sukcco_pdn` did not move `ipd`. The first power-down bench started with en low, so the rail was never charged, and even from a running state the floating rail draws nothing from vdda once the header is off, because the restorers and the ring only leak at a rail of 0.3 V. The bench now runs the front end for 2.5 us before en falls and reads the supply current and the rail 3 to 5 us later. A project row `pd_rail` holds the rail below 10 mV there, because a rail left charged gives a different start state at the next wake-up. The fault fails that row (the rail floats at 0.31 V at fast), and `ipd` is unchanged at 0.26 uA with or without it.
+
+## Time step too small at node iref (open)
+
+A `signoff sim signoff/sukcco.toml sense powerdown --corner tt,slow,fast` run, which also ran the 20 mismatch samples at slow and fast, lost slow sample 18: ngspice stopped at 1.70 us, 155 ns after the pre-charge pulse ends, with a time step too small at node `iref`. The other 59 samples ran. The sign-off run takes mismatch samples at tt only, where all 20 run. The same message stopped one `sense` run of the first circuit at slow with a header ratio of 4.7. The cause was not traced.
 
 ## Parameter name read as a function
 
