@@ -1,6 +1,6 @@
 .subckt sukcco_ring vring vss ph1 ph2 ph3 ph4 ph5
 
-* every device is 0.5 um long or more: below that the drive moves 4 to 5 times over the corners
+* every device is 0.5 um long or more: below that the drive moves 4 to 7 times over the corners
 * against 1.3 to 2.4 times for the long weak stages, which would tilt the edge spacing with the corner
 
 * stage 1, drives ph1 (sensor backplate)
