@@ -3,7 +3,7 @@ LOGIC := build/logic
 RTL := rtl/sukcco_gray_counter.sv rtl/sukcco_frame.sv
 PYTHON ?= python3
 
-.PHONY: all logic logic-bench tables test check clean
+.PHONY: all logic logic-bench logic-cases tables test check clean
 
 all: logic layout
 	signoff sim $(CONFIG) sense grounded whole powerdown --corner tt --samples 0
@@ -20,6 +20,10 @@ $(LOGIC)/sukcco_frame_tb.vvp: bench/sukcco_frame_tb.sv $(RTL)
 
 logic-bench: $(LOGIC)/sukcco_frame_tb.vvp
 	vvp -n $<
+
+# rewrites the edge streams in tests/cases that logic-bench replays
+logic-cases:
+	$(PYTHON) model/streams.py
 
 tables:
 	$(PYTHON) tables/sweep.py
@@ -62,3 +66,11 @@ mode-change: logic layout
 
 clean:
 	rm -rf build
+
+.PHONY: flow-bench
+
+# the flow's own output goes to a log, so only the three figures reach signoff
+flow-bench:
+	mkdir -p build
+	./flow/run.sh >build/flow.log 2>&1 || { tail -n 40 build/flow.log >&2; exit 1; }
+	$(PYTHON) flow/report.py

@@ -4,13 +4,15 @@ module sukcco_frame_tb;
 
   // stimulus changes on whole picoseconds, phase edges on half picoseconds and
   // checks 0.2 ps after an event, so no phase edge ever meets a frame edge and
-  // no check races the logic it looks at
+  // no check races the logic it looks at. replayed cases have every event on a
+  // whole picosecond and at least 2 ps from a frame edge
   localparam realtime FRAME_HALF = 181.818;
   localparam realtime FRAME_PERIOD = 2 * FRAME_HALF;
   localparam realtime SETTLE_TIME = 10000.0;
   localparam realtime SETTLE_STEP = 0.0002;
   localparam int VALID_EDGES = 32;
   localparam int MIN_COMPARED = 300;
+  localparam int SHOWN = 20;
 
   logic       clk_frame;
   logic       rst_n;
@@ -41,16 +43,17 @@ module sukcco_frame_tb;
 
   task automatic fail(input string message);
     failures++;
-    $display("error at %0.4f ns: %s", $realtime, message);
+    if (failures <= SHOWN) $display("error at %0.4f ns: %s", $realtime, message);
   endtask
 
-  // frame clock
+  // frame clock, free running or replayed from a case
   logic frame_run = 1'b1;
+  logic replaying = 1'b0;
 
   initial begin
     clk_frame = 1'b0;
     forever begin
-      wait (frame_run);
+      wait (frame_run && !replaying);
       #FRAME_HALF clk_frame = 1'b1;
       #FRAME_HALF clk_frame = 1'b0;
     end
@@ -219,6 +222,121 @@ module sukcco_frame_tb;
     end
   end
 
+  // case streams from model/streams.py, replayed with their own times
+  localparam realtime PHASE_HIGH = 4.0;
+  localparam realtime CASE_GAP = 200.0;
+
+  string case_dir;
+  string case_names[6] = '{"rest", "step", "tone", "wake", "en_short", "fast"};
+
+  // the logic uses rising edges only, so every replayed pulse has one width
+  always @(posedge clk_frame)
+    if (replaying) clk_frame <= #FRAME_HALF 1'b0;
+
+  for (genvar i = 0; i < 5; i++) begin : replayed
+    always @(posedge phase[i])
+      if (replaying) phase[i] <= #PHASE_HIGH 1'b0;
+  end
+
+  function automatic string canonical(input string kind, input int fields, input int first, input int second,
+                                     input int third, input int fourth);
+    case (fields)
+      2: return $sformatf("%s %0d", kind, first);
+      3: return $sformatf("%s %0d %0d", kind, first, second);
+      4: return $sformatf("%s %0d %0d %0d", kind, first, second, third);
+      default: return $sformatf("%s %0d %0d %0d %0d", kind, first, second, third, fourth);
+    endcase
+  endfunction
+
+  // any line that is not exactly as the generator writes it ends the case as a failure
+  task automatic replay(input string name);
+    string   path;
+    string   line;
+    string   kind;
+    string   trouble = "";
+    int      file;
+    int      fields;
+    int      value[4];
+    int      line_number = 0;
+    int      frames = 0;
+    int      ring_edges = 0;
+    int      mismatches = 0;
+    int      failures_before;
+    int      pulses_before;
+    longint  now = 0;
+    realtime origin;
+    logic    ended = 1'b0;
+
+    path = {case_dir, "/stream_", name, ".txt"};
+    file = $fopen(path, "r");
+    if (file == 0) begin
+      fail($sformatf("case %s: %s cannot be read", name, path));
+      return;
+    end
+
+    // start on a whole nanosecond, clear of the checks that follow the last frame edge
+    #($ceil($realtime + CASE_GAP) - $realtime);
+    en = 1'b0;
+    rst_n = 1'b0;
+    #CASE_GAP;
+    origin = $realtime;
+    failures_before = failures;
+    pulses_before = pulses;
+
+    while (trouble == "" && $fgets(line, file) != 0) begin
+      line_number++;
+      if (line.len() > 0 && line[line.len() - 1] == "\n") line = line.substr(0, line.len() - 2);
+      if (line.len() > 0 && line[0] == "#") continue;
+      kind = "";
+      foreach (value[i]) value[i] = -1;
+      fields = $sscanf(line, "%s %d %d %d %d", kind, value[0], value[1], value[2], value[3]);
+
+      if (ended)
+        trouble = "a line after the last";
+      else if (line != canonical(kind, fields, value[0], value[1], value[2], value[3]) || value[0] < 0)
+        trouble = "garbled";
+      else if (kind == "end" && fields == 5) begin
+        if (value[0] != frames || value[1] != ring_edges || value[2] != pulses - pulses_before || value[3] != now)
+          trouble = $sformatf("the last line does not match %0d frames, %0d edges, %0d pre pulses in %0d ps",
+                              frames, ring_edges, pulses - pulses_before, now);
+        ended = 1'b1;
+      end else begin
+        now += value[0];
+        if (origin + now / 1000.0 < $realtime)
+          trouble = "an event too close to a frame edge";
+        else begin
+          #(origin + now / 1000.0 - $realtime);
+          if ((kind == "r" || kind == "e") && fields == 3 && value[1] <= 1) begin
+            if (kind == "r") rst_n = value[1][0];
+            else en = value[1][0];
+          end else if (kind.len() == 1 && kind >= "1" && kind <= "5" && fields == 2) begin
+            if (phase[kind.atoi() - 1] !== 1'b0) trouble = "a phase rises while it is still high";
+            phase[kind.atoi() - 1] = 1'b1;
+            edges[kind.atoi() - 1]++;
+            ring_edges++;
+          end else if (kind == "f" && fields == 4 && value[1] <= 255 && value[2] <= 1) begin
+            if (clk_frame !== 1'b0) trouble = "a frame edge while the frame clock is high";
+            clk_frame = 1'b1;
+            frames++;
+            #SETTLE_STEP;
+            if (frame_count !== value[1] || frame_valid !== value[2][0]) begin
+              mismatches++;
+              fail($sformatf("case %s, frame %0d: frame_count %0d and frame_valid %b, expected %0d and %0d",
+                             name, frames, frame_count, frame_valid, value[1], value[2]));
+            end
+          end else
+            trouble = "garbled";
+        end
+      end
+    end
+    $fclose(file);
+
+    if (trouble != "") fail($sformatf("case %s, line %0d: %s", name, line_number, trouble));
+    else if (!ended) fail($sformatf("case %s: the file ends before its last line", name));
+    $display("case %s: %0d frames and %0d ring edges replayed, %0d mismatches, %0d failures", name, frames,
+             ring_edges, mismatches, failures - failures_before);
+  endtask
+
   task automatic after_edges(input int count, input realtime delay);
     repeat (count) @(posedge clk_frame);
     #delay;
@@ -288,6 +406,15 @@ module sukcco_frame_tb;
     if (compared < MIN_COMPARED) fail($sformatf("only %0d frames compared", compared));
     if (pulses != 9) fail($sformatf("%0d pre pulses, expected 9", pulses));
 
+    // cases from the model, each from reset, after the free clocks finish their last cycle
+    en = 1'b0;
+    ring_alive = 1'b0;
+    replaying = 1'b1;
+    #(FRAME_PERIOD + 1.0);
+    if (!$value$plusargs("cases=%s", case_dir)) case_dir = "tests/cases";
+    foreach (case_names[i]) replay(case_names[i]);
+
+    if (failures > SHOWN) $display("%0d further errors not shown", failures - SHOWN);
     $display("failures = %0d", failures);
     $display("unknown_outputs = %0d", unknown_outputs);
     $finish;
