@@ -28,13 +28,18 @@ logic-cases:
 tables:
 	$(PYTHON) tables/sweep.py
 
-.PHONY: layout layout-png
+.PHONY: layout layout-png plots
 
 layout:
 	$(PYTHON) layout/sukcco_layout.py build/layout
 
 layout-png:
 	$(PYTHON) layout/sukcco_layout.py build/layout --pictures doc
+
+# the datasheet's plots, from one run of the model and whole benches at the three corners
+plots: logic layout-png
+	signoff sim $(CONFIG) model whole --corner tt,slow,fast --samples 0 -j $(RUN_JOBS) --out build/plots
+	$(PYTHON) doc/plots.py build/plots doc
 
 test: logic
 	$(PYTHON) -m pytest -q tests

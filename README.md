@@ -107,7 +107,7 @@ Rows and parts that are not built yet are listed with their reasons in `signoff/
 
 ## Use
 
-The project needs ngspice with its `d_cosim` model, Icarus Verilog, GNU make, Python 3 with numpy, pytest and gdstk, the IHP SG13G2 PDK under `PDK_ROOT`, and `signoff`, the sign-off command of this machine. `signoff` runs the benches at every corner, extracts the drawn cells, checks their DRC and LVS, judges each row against the locked limits of the specification and prints a verdict in its last line. Only SIGNOFF PASS is signed off.
+The project needs ngspice with its `d_cosim` model, Icarus Verilog, GNU make, Python 3 with numpy, scipy, matplotlib, pytest and gdstk, the IHP SG13G2 PDK under `PDK_ROOT`, OpenROAD-flow-scripts with its ihp-sg13g2 platform under `FLOW_HOME` (with OpenROAD and Yosys), and `signoff`, the sign-off command of this machine. `signoff` runs the benches at every corner, extracts the drawn cells, checks their DRC and LVS, judges each row against the locked limits of the specification and prints a verdict in its last line. Only SIGNOFF PASS is signed off.
 
 ```
 make
@@ -125,6 +125,9 @@ runs the unit tests, draws the layouts and then runs `signoff run` on every conf
 |---|---|
 | `make layout` | draws `build/layout/sukcco_ring.gds`, `sukcco_header.gds` and `sukcco_restore.gds` with `layout/sukcco_layout.py` |
 | `make layout-png` | draws the layouts and renders the pictures in `doc/` |
+| `make plots` | runs the `model` and `whole` benches at tt, slow and fast and draws the datasheet's plots in `doc/` with `doc/plots.py` |
+| `make flow-bench` | runs the logic through the OpenROAD flow (`flow/run.sh`) and prints its slack and violations (`flow/report.py`) |
+| `make logic-cases` | rewrites the edge streams in `tests/cases/` that the logic testbench replays, with `model/streams.py` |
 | `make crossings` | runs `sense` once at the corner crossings, outside CI (results in the design notes) |
 | `make mode-change` | runs the whole circuit with short en low times and enables next to a frame edge, outside CI (results in the design notes) |
 | `make tables` | regenerates the gm/ID and inverter tables in `tables/` that the device sizes are read from |
@@ -137,8 +140,9 @@ runs the unit tests, draws the layouts and then runs `signoff run` on every conf
 | `rtl/` | synthesisable SystemVerilog of the logic |
 | `layout/` | the gdstk script that draws the ring, header and restorer |
 | `bench/` | ngspice benches and their scripts, the logic testbench and its `d_cosim` wrapper |
-| `model/` | measurement code shared by the benches and tests |
+| `model/` | the model of the ring, counter and noise, its bench driver, the edge-stream generator, and the measurement code shared by the benches and tests |
+| `flow/` | OpenROAD flow configuration, SDC, run script and report reader of the logic |
 | `tables/` | generated sizing tables and their generator |
 | `tests/` | unit tests, their cases in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | the main configuration, one configuration for each drawn cell, the copy of the locked limits, the pending list, and in `signoff/runs/` the configurations of the runs outside CI |
-| `doc/` | design review table, design notes and layout pictures |
+| `doc/` | datasheet, design review table, design notes, plots and their script, layout pictures |

@@ -60,6 +60,18 @@ The same testbench also showed a late rising edge on the capsule phase. A ramp f
 
 The figures come from `signoff sim signoff/sukcco.toml restore --corner C --samples 0 --schematic`, on the schematic. The delay differences at slow and fast exceed the 0.3 ns aimed for, and they enter the edge spread that the `sense` bench measures with the restorers in place.
 
+## Dips of the first-order counter
+
+The first model runs on the extracted ring met the specification's `sqnr` row with room (58 to 64 dB at the corners' own f0) but missed the project row `sqnr_any_f0`, the least SQNR over every placement of f0 against the frame clock. The scan in 1 kHz steps gave 50.12, 49.37 and 48.70 dB at tt, slow and fast (`signoff sim signoff/sukcco.toml model`, model on the extracted ring, k of 14.69, 14.62 and 13.78 kHz/fF, edge spreads of 0.012 to 0.018 cycle), and 0.07 to 0.44% of the scan lay below 50 dB.
+
+The cause is the first-order quantizer, not the edges. The frame count tracks 5 f / f_frame, and where the ring's deviation k times 9 fF just reaches a multiple of f_frame / 5 (550 kHz), the count's fractional part stalls near zero at each peak of the tone and its error turns into low-frequency tones. The dips are 1 to 2 kHz of f0 wide, so a scan in 5 kHz steps may step over them (the Edge spacing table of the architecture, made in 5 to 10 kHz steps, gives 51 dB for equal delays at 14 to 16 kHz/fF). With evenly spaced edges the counter model alone (2^16 frames, 1 kHz steps over 2.75 MHz) gives these least values:
+
+| k (kHz/fF) | 14.7 | 17 | 19 | 21 |
+|---|---|---|---|---|
+| least SQNR over the scan, even edges (dB) | 48.8 | 50.5 | 51.2 | 53.0 |
+
+Between 200 Hz steps near a dip the SQNR moves by up to 3 dB at 14.7 kHz/fF and by less than 1 dB at 17 kHz/fF. Even edges alone therefore do not reach 50 dB at every f0, and k must rise to about 17 kHz/fF or more at every corner.
+
 ## Corner crossings
 
 `make crossings` runs the `sense` bench once, without mismatch, at each crossing of the specification's ranges that the sign-off corners leave out, with the ring, header and restorers extracted (`signoff sim signoff/runs/crossings.toml sense`, on commit f545340). Slow and cold is the slow corner itself. Every crossing meets the `f0`, `k`, `sense_settled` and `edge_spread` rows, so no case needed mending.
