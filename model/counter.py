@@ -11,15 +11,27 @@ FRAME_RATE = 2.75e6
 RING_ORDER = (1, 3, 5, 2, 4)
 
 
-def checked_edges(edges):
-    """Positions of the five rising edges in a cycle, clk1 first, checked for the ring's order."""
+def quantizer_levels(edges):
+    """Positions of the five rising edges in a cycle, clk1 first and at 0."""
     edges = np.asarray(edges, dtype=float)
     if edges.shape != (PHASES,) or not np.all(np.isfinite(edges)):
         raise MeasureError("five edge positions are needed")
     if np.any((edges < 0) | (edges >= 1)) or edges[0] != 0:
         raise MeasureError("edge positions must lie in one cycle, with clk1 at 0")
-    ordered = edges[[phase - 1 for phase in RING_ORDER]]
-    if np.any(np.diff(ordered) <= 0):
+    return edges
+
+
+def order_errors(edges):
+    """Restored phases whose rising edge is not in its place in the ring's order."""
+    edges = quantizer_levels(edges)
+    ranked = [int(phase) + 1 for phase in np.argsort(edges, kind="stable")]
+    return sum(found != expected for found, expected in zip(ranked, RING_ORDER))
+
+
+def checked_edges(edges):
+    """Edge positions that must also follow the ring's order."""
+    edges = quantizer_levels(edges)
+    if order_errors(edges):
         raise MeasureError("the rising edges are not in the ring's order clk1, clk3, clk5, clk2, clk4")
     return edges
 
@@ -45,7 +57,7 @@ def ring_phase(time, f0, k, amplitude, tone, start=0.0):
 def edge_counts(phase, edges):
     """Rising edges of each ring phase since phase zero, one row a phase."""
     phase = np.asarray(phase, dtype=float)
-    edges = checked_edges(edges)
+    edges = quantizer_levels(edges)
     return np.maximum(np.floor(phase[None, :] - edges[:, None]) + 1, 0).astype(np.int64)
 
 

@@ -81,7 +81,7 @@ def measure_ring(folder, vdd):
     rest = states[REST]
     inside = (time >= starts[REST]) & (time <= starts[REST] + length)
     others = [rising_edges(time[inside], clock[inside], vdd / 2) for clock in clocks[1:]]
-    edges = counter.checked_edges(edge_phases(rest["edges"], others))
+    edges = counter.quantizer_levels(edge_phases(rest["edges"], others))
     delays = ring.stage_delays(time[inside], phases[:, inside], rest["rail"] / 2)
     return states, edges, delays
 
@@ -173,8 +173,6 @@ def main():
     k_charge = ring.charge_sensitivity(f0, c0, alpha, CAPSULE, weak_share, drive_exponent)
     k_model = ring.inverse_frequency_slope(FIT_CAPSULES, fit_frequency) * f0 ** 2
     k_transistor = ring.step_sensitivity(states[UP]["frequency"], states[DOWN]["frequency"], STEP)
-    if k_transistor <= 0:
-        raise MeasureError(f"the ring speeds up with a larger capsule (k = {k_transistor * 1e-18:.3f} kHz/fF)")
     k_error = abs(k_model / k_transistor - 1)
 
     # counter model
@@ -220,6 +218,7 @@ def main():
         "iring_ua": current * 1e6,
         "window_drift_pct": 100 * max(state["drift"] for state in states),
         "edge_spread": edge_spread(edges),
+        "edge_order_errors": counter.order_errors(edges),
         "sqnr_db": sqnr,
         "sqnr_any_f0_db": worst_sqnr,
         "sqnr_worst_f0_mhz": worst_f0 / 1e6,

@@ -91,6 +91,18 @@ def test_edges_out_of_ring_order_fail():
         counter.checked_edges(even + 0.05)
 
 
+def test_order_errors_count_misplaced_phases():
+    even = counter.even_edges()
+    assert counter.order_errors(even) == 0
+    assert counter.order_errors([0.0, 0.4, 0.8, 0.2, 0.6]) == 4
+    # clk2 and clk3 exchanged, as with the membrane on ph3
+    assert counter.order_errors(even[[0, 2, 1, 3, 4]]) == 2
+    # the quantizer itself takes the levels in any order
+    time = counter.frame_times(500)
+    phase = counter.ring_phase(time, 20.17e6, 0, 0, 1e3)
+    assert np.array_equal(counter.frame_counts(phase, even), counter.frame_counts(phase, even[[0, 2, 1, 3, 4]]))
+
+
 def test_step_sensitivity_sign_and_size():
     assert ring.step_sensitivity(20.0e6 - 132e3, 20.0e6 + 132e3, 9e-15) == pytest.approx(14.667e18, rel=1e-3)
     assert ring.step_sensitivity(20.0e6 + 132e3, 20.0e6 - 132e3, 9e-15) < 0
