@@ -4,10 +4,10 @@ sukcco restore_alone: one clean output edge a cycle from plain and capsule phase
 
 * rails at the two ends of the corner's ring rail, told apart by the supply
 .param rail_lo={vdd > 1.26 ? 0.42 : (vdd > 1.14 ? 0.55 : 0.66)}
-.param rail_hi={vdd > 1.26 ? 0.62 : (vdd > 1.14 ? 0.74 : 0.80)}
+.param rail_hi={vdd > 1.26 ? 0.66 : (vdd > 1.14 ? 0.74 : 0.80)}
 
-* phases at the fastest ring, 28 MHz
-.param freq=28e6 period={1/freq}
+* phases at 32 MHz, above the fastest ring
+.param freq=32e6 period={1/freq}
 .param edge=3n kick=0.6 ramp=10n
 .param start={period/4-ramp/2}
 .param win_start=200n win_stop=1200n

@@ -11,11 +11,11 @@ xn2 vbc iref s2 vss sg13_lv_nmos w=8u l=2u
 xr2 s2 vss vss rppd w=0.5u l=38u
 
 * header diode, low-voltage cascode
-xp1 ndio vbp vdda vdda sg13_lv_pmos w=12.6u l=2u ng=3   ; ratio 9.5, 49 uA header, f0 18 to 22 MHz over the corners
-xp2 vbp vbc ndio vdda sg13_lv_pmos w=4.2u l=0.5u ng=1      ; same ratio to the header cascode
+xp1 ndio vbp vdda vdda sg13_lv_pmos w=10u l=2u ng=2     ; ratio 12, 62 uA header, f0 24 to 29 MHz over the corners
+xp2 vbp vbc ndio vdda sg13_lv_pmos w=3.33u l=0.5u ng=1     ; same ratio to the header cascode
 
 * cascode gate
-xp3 vbc vbc vdda vdda sg13_lv_pmos w=2u l=2.5u          ; weak diode, leaves about 0.19 V across each header device at slow
+xp3 vbc vbc vdda vdda sg13_lv_pmos w=2u l=2.5u          ; weak diode, leaves 0.18 and 0.2 V across the header devices at slow
 
 * hold vbp against kickback from the ring
 xc0 vdda vbp cap_cmim w=36u l=36u                      ; 2 pF

@@ -438,19 +438,23 @@ def restore(library):
     return cell
 
 
-def inverter(cell, x, p_width, n_width, length, fingers, p_bottom, n_top, gate_y):
+def inverter(cell, x, p_width, n_width, p_length, n_length, fingers, p_bottom, n_top, gate_y):
     """One ring stage: a pmos strip standing on p_bottom over an nmos strip hanging from n_top.
 
     Every finger's gate runs through the gap, the fingers are joined by a poly bar at gate_y and
-    contacted once, on the first finger. Even regions are sources, odd regions drains.
+    contacted once, on the first finger. Even regions are sources, odd regions drains. A longer nmos
+    gate grows to the left, so that the drains of a single finger stay in one column.
     Returns the two strips and the centre of the gate contact.
     """
-    p = mos(cell, "p", p_bottom + p_width / 2, [(p_width, length)] * fingers, x=x)
-    n = mos(cell, "n", n_top - n_width / 2, [(n_width, length)] * fingers, at=[x0 for x0, _ in p.gates])
+    shift = max(0.0, n_length - p_length)
+    p = mos(cell, "p", p_bottom + p_width / 2, [(p_width, p_length)] * fingers, x=x + shift)
+    n = mos(cell, "n", n_top - n_width / 2, [(n_width, n_length)] * fingers,
+            at=[x1 - n_length for _, x1 in p.gates])
     for x0, x1 in p.gates:
         box(cell, POLY, x0, n_top, x1, p_bottom)
-    box(cell, POLY, p.gates[0][0], gate_y - 0.15, p.gates[-1][1], gate_y + 0.15)
-    centre = middle(p.gates[0])
+    # a short gate takes its contact at its left edge, clear of the drain metal
+    centre = min(middle(p.gates[0]), p.gates[0][1] + CONT_GATE - SD_METAL / 2 - METAL_SPACE)
+    box(cell, POLY, min(p.gates[0][0], centre - CONT_SIZE / 2 - POLY_CONT), gate_y - 0.15, p.gates[-1][1], gate_y + 0.15)
     box(cell, CONT, centre - CONT_SIZE / 2, gate_y - CONT_SIZE / 2, centre + CONT_SIZE / 2, gate_y + CONT_SIZE / 2)
 
     # drains joined across the gap
@@ -460,10 +464,10 @@ def inverter(cell, x, p_width, n_width, length, fingers, p_bottom, n_top, gate_y
     return p, n, centre
 
 
-def dummy(cell, x, p_width, n_width, length, p_bottom, n_top, vring, vss):
+def dummy(cell, x, p_width, n_width, p_length, n_length, p_bottom, n_top, vring, vss):
     """A pmos and an nmos finger on their own diffusion, every terminal on the rail of its well or substrate."""
-    p = mos(cell, "p", p_bottom + p_width / 2, [(p_width, length)], x=x)
-    n = mos(cell, "n", n_top - n_width / 2, [(n_width, length)], at=[p.gates[0][0]])
+    p = mos(cell, "p", p_bottom + p_width / 2, [(p_width, p_length)], x=x)
+    n = mos(cell, "n", n_top - n_width / 2, [(n_width, n_length)], at=[p.gates[0][0]])
     for row, edge, rail_edge, sign in ((p, p.y1, vring[0], 1), (n, n.y0, vss[1], -1)):
         x0, x1 = row.gates[0]
         centre = middle(row.gates[0])
@@ -488,16 +492,19 @@ def ring(library):
     """sukcco_ring: five inverters in one row, pmos over nmos, dummies at both ends, ph5 returned on metal2."""
     cell = library.new_cell("sukcco_ring")
 
-    # pmos finger width, nmos finger width, length, fingers
-    stages = [(6.3, 1.5, 0.5, 2), (8.5, 3.0, 0.5, 4), (3.9, 0.42, 1.5, 1), (3.9, 0.42, 1.5, 1), (4.4, 0.5, 1.5, 1)]
+    # pmos finger width, nmos finger width, pmos length, nmos length, fingers
+    stages = [(9.45, 2.95, 0.5, 0.5, 2), (4.25, 1.5, 0.25, 0.25, 4), (6.2, 0.42, 0.75, 2.7, 1), (1.95, 0.42, 0.75, 2, 1),
+              (1.72, 0.59, 0.75, 1.5, 1)]
 
     # the gap between the strips holds the gate level and, below it, the ph5 return
     p_bottom = 0.0
     gate_y = p_bottom - 0.31
     return_y = gate_y - 0.50
     n_top = return_y - 0.325
-    p_top = max(stage[0] for stage in stages)
-    n_bottom = n_top - max(stage[1] for stage in stages)
+    # the dummies' gate contacts stand beyond their strips, so the rails clear them too
+    reach = CONT_ACTIV + CONT_SIZE + POLY_CONT + 0.07
+    p_top = max(max(stage[0] for stage in stages), max(stages[0][0], stages[-1][0]) + reach)
+    n_bottom = n_top - max(max(stage[1] for stage in stages), max(stages[0][1], stages[-1][1]) + reach)
 
     # each tie keeps 0.03 from the pSD edge that lies 0.30 past the tallest gates
     clearance = PSD_END + 0.03 - 0.04
@@ -506,15 +513,15 @@ def ring(library):
 
     # row: dummy, five stages, dummy
     space = 0.21
-    left = dummy(cell, 0.0, stages[0][0], stages[0][1], stages[0][2], p_bottom, n_top, vring, vss)
+    left = dummy(cell, 0.0, *stages[0][:4], p_bottom, n_top, vring, vss)
     x = left[0].x1 + space
     placed = []
-    for p_width, n_width, length, fingers in stages:
-        placed.append(inverter(cell, x, p_width, n_width, length, fingers, p_bottom, n_top, gate_y))
+    for p_width, n_width, p_length, n_length, fingers in stages:
+        placed.append(inverter(cell, x, p_width, n_width, p_length, n_length, fingers, p_bottom, n_top, gate_y))
         x = placed[-1][0].x1 + space
-    right = dummy(cell, x, stages[-1][0], stages[-1][1], stages[-1][2], p_bottom, n_top, vring, vss)
+    right = dummy(cell, x, *stages[-1][:4], p_bottom, n_top, vring, vss)
     left_edge = left[0].x0 - 0.40
-    right_edge = right[0].x1 + 0.40
+    right_edge = max(right[0].x1, right[1].x1) + 0.40
 
     # sources to the rails
     for p, n, _ in placed:

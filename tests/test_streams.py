@@ -31,7 +31,8 @@ def test_fixed_frequency_gives_five_f0_over_the_frame_rate():
     counts = measure_counts(times, np.arange(frames + 1) / FRAME_RATE + 0.1e-9)
     assert counts.size == frames
     assert counts.mean() == pytest.approx(5 * F0 / FRAME_RATE, abs=5 / frames)
-    assert set(counts.tolist()) == {36, 37}
+    lower = int(5 * F0 // FRAME_RATE)
+    assert set(counts.tolist()) == {lower, lower + 1}
 
 
 def test_an_edge_on_a_frame_edge_counts_in_the_frame_before():
