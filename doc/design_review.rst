@@ -16,7 +16,7 @@ The plan was reviewed before circuit design by reading it against the requiremen
      - SQNR collapses when f0 lies near a multiple of f_frame / 5 (550 kHz), because the counter error turns into in-band tones. The plan's counter model gives 37 to 42 dB there with the capsule's edge pairs. No model of this project has run yet.
      - high
      - The keep-out frequency plan of the first circuit is retired, because f0 moves continuously over process, supply, temperature and mismatch (S1). The fix is even edge spacing (R10), with which tones reach the band only near multiples of 550 kHz and stay small. The model takes the measured edge times and reports the SQNR at each corner's f0 and its minimum over an f0 scan of 2.75 MHz.
-     - ``edge_spread`` and ``edge_spread_mismatch`` rows (``sense``); ``sqnr`` row and project row ``sqnr_any_f0`` (open, the model is not built)
+     - ``edge_spread`` and ``edge_spread_mismatch`` rows (``sense``); ``sqnr`` row and project rows ``sqnr_any_f0`` and ``sqnr_any_f0_mismatch`` (``model``)
    * - R2
      - The capsule stage carries most of the delay, so the five rising edges fall in pairs and, by the plan's estimate, a 16-frame count can err by up to 2.25 counts from quantization alone.
      - high
@@ -31,7 +31,7 @@ The plan was reviewed before circuit design by reading it against the requiremen
      - A model fitted at rest and at plus and minus 9 fF and compared with the same points tests nothing, and vring moves with Cm.
      - medium
      - The model fits 1/f against Cm at 0.6, 0.8 and 1.0 pF and compares its slope with its own plus and minus 9 fF runs.
-     - ``model_agreement`` row (open)
+     - ``model_agreement`` row (``model``)
    * - R5
      - One start-up for each capsule value takes CI past 30 minutes.
      - medium
@@ -51,7 +51,7 @@ The plan was reviewed before circuit design by reading it against the requiremen
      - The A-weighted budget named only header flicker, while quantization takes 50 to 75% of the allowed noise by the plan's budget.
      - medium
      - The noise budget counts quantization, ring devices and header flicker together. Header flicker is reduced by a 240 um2 source device.
-     - ``snr_a`` stretch row (open)
+     - ``snr_a`` stretch row with its parts printed by ``model`` (missed, design notes, Noise budget)
    * - R9
      - The capsule drives ph2 beyond the rails, so the ph2 restorer sees its input below vss and above vring.
      - medium
@@ -61,7 +61,7 @@ The plan was reviewed before circuit design by reading it against the requiremen
      - f0 moves continuously with process, supply and temperature and crosses keep-out bands between the sign-off corners, so a part between them can miss 50 dB while the ``sqnr`` row passes.
      - high
      - The keep-out plan is retired. The edges are made even (R10), and the model's project row ``sqnr_any_f0`` takes the minimum over an f0 scan of 2.75 MHz at each corner and over the mismatch samples.
-     - ``edge_spread`` rows; ``sqnr_any_f0`` (open, the model is not built)
+     - ``edge_spread`` rows; ``sqnr_any_f0`` and ``sqnr_any_f0_mismatch`` (``model``)
    * - S2
      - ``frame_valid`` could be asserted from the first frame after wake-up, so up to 28 counts from an unsettled ring or from stale synchroniser samples are taken as valid.
      - medium
@@ -76,7 +76,7 @@ The plan was reviewed before circuit design by reading it against the requiremen
      - With five equal stages the restored rising edges fall in two clusters (0, 0.465, 0.484, 0.878 and 0.944 of a cycle at tt in the first circuit), which no placement of f0 can make up for.
      - high
      - The stages are sized so that each gap between successive rising edges, one stage's falling delay plus the next stage's rising delay, is a fifth of a cycle. Every ring device is 0.5 um long or more, so the balance holds over the corners (design notes, Edge clusters of five equal stages).
-     - ``edge_spread`` row on ``sense`` at every corner; ``sqnr`` and ``sqnr_any_f0`` (open)
+     - ``edge_spread`` row on ``sense`` at every corner; ``sqnr`` and ``sqnr_any_f0`` (``model``)
    * - R11
      - The restorer's power-down pull-up ``xpk`` conducted with ``xpsa`` into node ``a`` while the ring ran, a static current of 284 nA at tt and 389 nA at fast with the input high.
      - low
@@ -85,8 +85,8 @@ The plan was reviewed before circuit design by reading it against the requiremen
    * - R12
      - Threshold mismatch of the weak stages moves the edges, and the mismatch run judged only k.
      - high
-     - The weak devices have 0.75 to 9 um2 of gate each, and the edge spread is held in every one of the 20 mismatch samples.
-     - ``edge_spread_mismatch`` row (20 samples at tt)
+     - The weak devices have 0.84 to 4.7 um2 of gate each, and the edge spread is held in every one of the 20 mismatch samples.
+     - ``edge_spread_mismatch`` row and project row ``sqnr_any_f0_mismatch`` (20 samples at tt)
    * - R13
      - With equal delays only the capsule stages' share of the half period scales with Cm, so k falls below the charge-balance figure by 1 - w/m.
      - medium
@@ -96,7 +96,7 @@ The plan was reviewed before circuit design by reading it against the requiremen
      - A larger decap gives a rail time constant of 90 to 180 ns, so a capsule step held 1 to 1.75 us is under-read.
      - medium
      - The rail time constant is 120 to 145 ns with 36 pF, and each state is held 1 us, about seven time constants, before it is measured.
-     - ``sense_settled`` row; ``model_agreement`` (open)
+     - ``sense_settled`` row; ``model_agreement`` (``model``)
    * - R15
      - The budget rows did not fit together (12 MHz at slow caps k near 12.6 kHz/fF, 60 uA gives 44 MHz at fast).
      - medium

@@ -54,56 +54,9 @@ The circuit follows the cross-connected sensor of "An Unbiased MEMS Capacitance-
 
 ## Results
 
-All figures below come from the run of `.ci/run` on a clean clone of commit 348a043 (`signoff run signoff/sukcco.toml`, 2026-12-22), whose sign-off verdict is SIGNOFF OPEN. In every bench the ring, header and restorers are extracted from their drawn layouts, and the bias, power-down and decap cells, which are not drawn, are on their schematics with the estimated pad loads. signoff labels these figures "schematic" because part of the netlist is schematic. The `restore` rows simulate the extracted restorer alone.
+The datasheet, `doc/datasheet.md`, holds the electrical characteristics at tt, slow and fast, the mismatch spread, the noise budget and the plots, each naming the run that made it. In short, on the circuit of commit 42adeaf with the ring, header and restorers extracted: f0 is 26.42, 23.72 and 29.15 MHz and k is 19.97, 19.31 and 19.48 kHz/fF at tt, slow and fast (single `sense` runs), and the whole circuit settles within 1 us and draws 81 uA at tt. The logic routes with no violation and 23.8 ns of setup and 0.11 ns of hold slack (the same sign-off run of commit 2a745ae below, whose logic and flow are unchanged since).
 
-| row | figure | limit | tt | slow | fast |
-|---|---|---|---|---|---|
-| f0 | rest frequency, capsule at 0.8 pF (MHz) | 8 to 30 | 20.172 | 18.383 | 21.499 |
-| k | rest sensitivity from +9 fF and -9 fF steps (kHz/fF) | at least 6 | 14.70 | 14.64 | 13.78 |
-| k_mismatch | worst of 20 mismatch samples (kHz/fF) | at least 6 | 14.64 | | |
-| ccs_gain | cross-connected over grounded sensitivity | at least 1.5 | 3.35 | | |
-| settle | enable to a period within 1% (us) | at most 10 | 1.057 | 0.895 | 1.082 |
-| idd | supply current, reference counted (uA) | at most 150 | 67.3 | | |
-| ipd | power-down current (uA) | at most 1 | | | 0.264 |
-| function_typical, function | mean count error over 16 frames (counts a frame) | at most 0.5 | 0.016 | 0.001 | 0.003 |
-| sense_settled | difference of the two +9 fF windows (%) | at most 0.1 | 0.0003 | 0.0010 | 0.00003 |
-| edge_spread | largest distance of a restored rising edge from an even set (cycles) | at most 0.03 | 0.0117 | 0.0178 | 0.0132 |
-| edge_spread_mismatch | worst of 20 mismatch samples (cycles) | at most 0.03 | 0.0141 | | |
-| pd_rail | ring rail 3 us after power-down from running (mV) | at most 10 | 0.0014 | 0.0008 | 0.0056 |
-| restore_static | static vdda current of one restorer (nA) | at most 20 | 0.12 | 0.009 | 7.86 |
-| restore_edges | missing or extra edges and runts of one restorer | 0 | 0 | 0 | 0 |
-| logic_bench | failures of the logic testbench | 0 | 0 | | |
-| logic_reset | unknown outputs after reset | 0 | 0 | | |
-
-An empty cell is a corner at which the specification sets no limit for that row. The rows `edge_spread`, `edge_spread_mismatch`, `sense_settled`, `pd_rail`, `restore_static` and `restore_edges` are the project's own. Over the 20 mismatch samples k ranges from 14.64 to 14.93 kHz/fF and the edge spread from 0.0077 to 0.0141 cycle.
-
-| figure of the `sense` run | tt | slow | fast |
-|---|---|---|---|
-| restored rising edges clk1 to clk5 (cycles after clk1) | 0, 0.601, 0.215, 0.807, 0.395 | 0, 0.621, 0.229, 0.811, 0.394 | 0, 0.580, 0.195, 0.800, 0.391 |
-| ring rail vring (V) | 0.663 | 0.700 | 0.618 |
-| rail dip at the capsule edges (mV) | 9.8 | 9.2 | 10.9 |
-| drop across the header source device and its cascode (V) | 0.216, 0.321 | 0.189, 0.191 | 0.245, 0.457 |
-| vdda current (uA) | 62.3 | 59.3 | 66.1 |
-| ph1 swing (V) | 0.007 to 0.649 | 0.005 to 0.689 | 0.011 to 0.600 |
-| ph2 swing (V) | -0.118 to 0.749 | -0.188 to 0.851 | -0.057 to 0.659 |
-
-The `grounded` run at tt gives 20.18 MHz and 14.57 kHz/fF for the cross-connected capsule at 62.3 uA, and 21.68 MHz and 4.35 kHz/fF for the grounded capsule at 62.6 uA, with the same ring and header.
-
-The `whole` run gives settled ring periods of 49.54, 54.38 and 46.47 ns at tt, slow and fast, and 26 valid frames at each corner. At tt the last 16 frames average 36.69 counts against 36.70 expected. The pre-charge pulse lasts 546 ns.
-
-The `powerdown` run drives en low after 3 us of running and holds vring at 1.4 uV at tt and 5.6 uV at fast 3 us later, with the iref pin at 1.7 mV.
-
-The drawn cells pass DRC and LVS in their own configurations (`signoff/sukcco_ring.toml`, `signoff/sukcco_header.toml` and `signoff/sukcco_restore.toml`, SIGNOFF PASS in the same CI run), each with one row on the cell alone, judged on the extracted layout. The header row uses the schematic bias for its gate voltages.
-
-| cell | size (um) | extracted wiring (fF) | row | limit | tt | slow | fast |
-|---|---|---|---|---|---|---|---|
-| sukcco_ring | 18.02 x 14.41 | 22.4 | `ring_edge_spread`, raw phase crossings on a 50 uA rail (cycles) | at most 0.05 | 0.0133 | 0.0225 | 0.0115 |
-| sukcco_header | 44.28 x 9.84 | 87.0 | `header_compliance`, current change over vring 0.45 to 0.78 V (%) | at most 1 | 0.115 | 0.275 | 0.066 |
-| sukcco_restore | 8.43 x 9.38 | 8.8 | `restore_edges`, missing or extra edges at 28 MHz | 0 | 0 | 0 | 0 |
-
-The planted faults each fail their check in the same run: `sns_mb_on_ph3` fails `k`, `no_vring_pulldown` fails `pd_rail`, and `ph2_missing_via` fails the ring's LVS. The pictures of the layouts are `doc/layout_ring.png`, `doc/layout_header.png` and `doc/layout_restore.png`.
-
-Rows and parts that are not built yet are listed with their reasons in `signoff/pending`, which CI prints: the model and its rows (`sqnr`, `model_agreement`, the project row `sqnr_any_f0` and the stretch row `snr_a`), the OpenROAD flow of the logic and its rows (`setup_slack`, `hold_slack`, `route`), the datasheet, the Gray-code fault of the logic, and the model figure that the `sns_mb_on_ph3` fault must also move. The crossings, the mode-change runs and the design failures met on the way are in `doc/design_notes.md`.
+The last complete sign-off run, `signoff run signoff/sukcco.toml` on a clean clone of commit 2a745ae with the ring of commit 348a043 (2026-12-23, 60 min on 5 cores beside other work), passed 22 of 24 spec items. The two that failed were the project rows `sqnr_any_f0` (48.7 dB at fast) and `sqnr_any_f0_mismatch` (46.9 dB in the worst sample), which the resized ring of commit 42adeaf addresses (design notes, Sensitivity raised for the counter's dips). Its fault check caught 3 of 4 faults; the fourth, the model figure of `sns_mb_on_ph3`, gave no value rather than a failing one, so the model now prints the edges out of the ring's order as the figure of the `edge_order` row, which the fault fails (`edge_order_errors = 2`, `sqnr_any_f0_db = 26.1` with the fault at tt). Rows and parts that are not met yet are listed in `signoff/pending`, which CI prints.
 
 ## Use
 
@@ -119,7 +72,7 @@ builds the logic, draws the layouts and runs the whole circuit at typical (the `
 make check
 ```
 
-runs the unit tests, draws the layouts and then runs `signoff run` on every configuration in `signoff/`. It fails on SIGNOFF FAIL. `.ci/run` installs the Python packages, checks that the tools are present, runs `make check` and prints `signoff/pending`. The CI run of commit 348a043 took 1663 s on 8 cores, most of it in the `spec` check of `signoff/sukcco.toml` (1244 s) and its planted faults (348 s). Its first minutes shared the machine with one `mode-change` simulation.
+runs the unit tests, draws the layouts and then runs `signoff run` on every configuration in `signoff/`. It fails on SIGNOFF FAIL. `.ci/run` installs the Python packages, checks that the tools are present, runs `make check` and prints `signoff/pending`. The CI run of commit 348a043 took 1663 s on 8 cores. With the model bench (23 runs), the flow and the fourth fault, `signoff run signoff/sukcco.toml` alone took 60 min on 5 cores for commit 2a745ae (spec 2507 s, faults 1106 s), so CI now runs about twice its aim of 30 minutes.
 
 | target | what it does |
 |---|---|
