@@ -54,7 +54,7 @@ The circuit follows the cross-connected sensor of "An Unbiased MEMS Capacitance-
 
 ## Results
 
-The datasheet, `doc/datasheet.md`, holds the electrical characteristics at tt, slow and fast, the mismatch spread, the noise budget and the plots, each naming the run that made it. In short, on the circuit of commit 42adeaf with the ring, header and restorers extracted: f0 is 26.42, 23.72 and 29.15 MHz and k is 19.97, 19.31 and 19.48 kHz/fF at tt, slow and fast (single `sense` runs), and the whole circuit settles within 1 us and draws 81 uA at tt. The logic routes with no violation and 23.8 ns of setup and 0.11 ns of hold slack (the same sign-off run of commit 2a745ae below, whose logic and flow are unchanged since).
+The datasheet, `doc/datasheet.md`, holds the electrical characteristics at tt, slow and fast, the mismatch spread, the noise budget and the plots, each naming the run that made it. In short, on the circuit of commit 42adeaf with the ring, header and restorers extracted: f0 is 26.42, 23.72 and 29.15 MHz and k is 19.97, 19.46 and 19.51 kHz/fF at tt, slow and fast (single `sense` runs), and the whole circuit settles within 1 us and draws 81 uA at tt. The logic routes with no violation and 23.8 ns of setup and 0.11 ns of hold slack (the same sign-off run of commit 2a745ae below, whose logic and flow are unchanged since).
 
 The last complete sign-off run, `signoff run signoff/sukcco.toml` on a clean clone of commit 2a745ae with the ring of commit 348a043 (2026-12-23, 60 min on 5 cores beside other work), passed 22 of 24 spec items. The two that failed were the project rows `sqnr_any_f0` (48.7 dB at fast) and `sqnr_any_f0_mismatch` (46.9 dB in the worst sample), which the resized ring of commit 42adeaf addresses (design notes, Sensitivity raised for the counter's dips). Its fault check caught 3 of 4 faults; the fourth, the model figure of `sns_mb_on_ph3`, gave no value rather than a failing one, so the model now prints the edges out of the ring's order as the figure of the `edge_order` row, which the fault fails (`edge_order_errors = 2`, `sqnr_any_f0_db = 26.1` with the fault at tt). Rows and parts that are not met yet are listed in `signoff/pending`, which CI prints.
 

@@ -82,12 +82,12 @@ The transistor figures come from single `signoff sim signoff/sukcco.toml BENCH -
 | parameter | source | limit | tt | slow | fast | unit |
 |---|---|---|---|---|---|---|
 | rest frequency f0 | extracted | 8 to 30 | 26.42 | 23.72 | 29.15 | MHz |
-| rest sensitivity k, +9 and -9 fF | extracted | at least 6 | 19.97 | 19.31 | 19.48 | kHz/fF |
-| cross-connected over grounded sensitivity | extracted | at least 1.5 | 3.58 | | | |
+| rest sensitivity k, +9 and -9 fF | extracted | at least 6 | 19.97 | 19.46 | 19.51 | kHz/fF |
+| cross-connected over grounded sensitivity | extracted | at least 1.5 | 3.63 | | | |
 | enable to a period within 1% | extracted, whole circuit | at most 10 | 0.891 | 0.914 | 0.962 | us |
 | analog supply current, reference counted | extracted, whole circuit | at most 150 at tt | 81.3 | 77.5 | 86.2 | uA |
 | power-down current, reference excluded | extracted | at most 1 at fast | 0.010 | | 0.264 | uA |
-| mean count error over 16 frames | extracted, whole circuit with logic | at most 0.5 | 0.0028 | 0.0154 | 0.0285 | counts a frame |
+| mean count error over 16 frames | extracted, whole circuit with logic | at most 0.5 | 0.011 | 0.0093 | 0.023 | counts a frame |
 | edge spread of the restored rising edges | extracted | at most 0.03 (project) | 0.0026 | 0.0194 | 0.0172 | cycles |
 | ring rail 3 us after power-down | extracted | at most 10 (project) | 0.003 | | 0.006 | mV |
 | static current of one restorer | extracted restorer | at most 20 (project) | 0.12 | 0.009 | 7.9 | nA |
@@ -113,7 +113,7 @@ An empty cell is a corner at which the row is not run. Rows marked project are t
 
 ## Mismatch
 
-The mismatch run takes 20 fixed-seed samples at tt, untrimmed. For the circuit of commit 348a043 (k of 14.7 kHz/fF) k ranged from 14.64 to 14.93 kHz/fF, the edge spread from 0.0077 to 0.0141 cycle and the least SQNR over the f0 scan from 46.9 to 50.4 dB (`signoff run signoff/sukcco.toml` on a clean clone of commit 2a745ae, 2026-12-23). The samples of the resized circuit are judged by the rows `k_mismatch`, `edge_spread_mismatch` and `sqnr_any_f0_mismatch` in the sign-off run of commit 42adeaf.
+The mismatch run takes 20 fixed-seed samples at tt, untrimmed. For the resized circuit of commit 42adeaf a `sense` run of the 20 samples gave k of 19.74 to 20.25 kHz/fF and an edge spread of 0.0011 to 0.0049 cycle. For the circuit of commit 348a043 (k of 14.7 kHz/fF) k ranged from 14.64 to 14.93 kHz/fF, the edge spread from 0.0077 to 0.0141 cycle and the least SQNR over the f0 scan from 46.9 to 50.4 dB (`signoff run signoff/sukcco.toml` on a clean clone of commit 2a745ae, 2026-12-23). The samples of the resized circuit are judged by the rows `k_mismatch`, `edge_spread_mismatch` and `sqnr_any_f0_mismatch` in the sign-off run of commit 42adeaf.
 
 ## Noise budget
 
