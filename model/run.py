@@ -126,10 +126,7 @@ def quantization_parts(f0, k, edges):
     """In-band quantization power in Hz^2, plain and A-weighted, and the spectrum in counts^2 a bin."""
     counts, tone = frame_record(f0, k, edges)
     frequency, power = spectrum.power_spectrum(counts, counter.FRAME_RATE)
-    step = frequency[1] - frequency[0]
-    inside = (frequency >= max(BAND[0], step)) & (frequency <= BAND[1])
-    centre = int(round(tone / step))
-    inside[centre - spectrum.LOBE_BINS:centre + spectrum.LOBE_BINS + 1] = False
+    _, inside = spectrum.band_bins(frequency, tone, BAND)
     to_hertz = (counter.FRAME_RATE / counter.PHASES) ** 2
     plain = power[inside].sum() * to_hertz
     weighted = (power[inside] * noise.a_weighting(frequency[inside]) ** 2).sum() * to_hertz

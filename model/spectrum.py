@@ -34,15 +34,21 @@ def coherent_tone(tone, frames, rate):
     return round(tone * frames / rate) * rate / frames
 
 
-def tone_and_noise(frequency, power, tone, band):
-    """Power of the tone's main lobe, and of every other bin from band[0] to band[1]."""
-    step = frequency[1] - frequency[0]
-    centre = int(round(tone / step))
+def band_bins(frequency, tone, band):
+    """Bins of the tone's main lobe, and every other bin from band[0] to band[1] above zero."""
     if not band[0] < tone < band[1]:
         raise MeasureError("the tone must lie inside the band")
+    step = frequency[1] - frequency[0]
+    centre = int(round(tone / step))
     lobe = slice(centre - LOBE_BINS, centre + LOBE_BINS + 1)
     inside = (frequency >= max(band[0], step)) & (frequency <= band[1])
     inside[lobe] = False
+    return lobe, inside
+
+
+def tone_and_noise(frequency, power, tone, band):
+    """Power of the tone's main lobe, and of every other bin in the band."""
+    lobe, inside = band_bins(frequency, tone, band)
     return float(power[lobe].sum()), float(power[inside].sum())
 
 

@@ -1,17 +1,51 @@
-from pathlib import Path
-
 import numpy as np
 import pytest
 
 from model import counter, noise, ring, run, spectrum
 from model.measure import MeasureError
 
-CASES = Path(__file__).parent / "cases"
 RATE = counter.FRAME_RATE
 BAND = (20.0, 6.8e3)
 
 # rising edges of five equal stages with the capsule, in the ring's order
 CLUSTERED = np.array([0.0, 0.878, 0.465, 0.944, 0.484])
+
+# a two-point noise table in the form that ngspice writes, flicker 3 and 4 on a device total of 5
+NOISE_TABLE = """Title: noise of two devices
+Date: Tue Dec 22 12:00:00  2026
+Plotname: Noise Spectral Density Curves
+Flags: real
+No. Variables: 6
+No. Points: 2
+Variables:
+\t0\tfrequency\tfrequency grid=3
+\t1\tonoise_spectrum\tvoltage-density
+\t2\tonoise_n.xa.m1\tvoltage-density
+\t3\tonoise_n.xa.m1_flicker\tvoltage-density
+\t4\tonoise_n.xa.m1_idid\tvoltage-density
+\t5\tonoise_r.xb.r1\tvoltage-density
+Values:
+ 0\t1.000000000000000e+01
+\t1.300000000000000e+01
+\t5.000000000000000e+00
+\t3.000000000000000e+00
+\t4.000000000000000e+00
+\t1.200000000000000e+01
+
+ 1\t1.000000000000000e+03
+\t1.300000000000000e+00
+\t5.000000000000000e-01
+\t3.000000000000000e-01
+\t4.000000000000000e-01
+\t1.200000000000000e+00
+
+"""
+
+
+def noise_table(folder, name, text):
+    path = folder / name
+    path.write_text(text)
+    return path
 
 
 def test_tone_of_known_amplitude_reads_back():
@@ -178,8 +212,8 @@ def test_least_picks_the_lowest_in_both_orders():
         run.least(placements, [52.0, np.nan, 49.0])
 
 
-def test_noise_table_splits_flicker_from_the_rest():
-    names, table = noise.read_raw(CASES / "model_noise.raw")
+def test_noise_table_splits_flicker_from_the_rest(tmp_path):
+    names, table = noise.read_raw(noise_table(tmp_path, "noise.raw", NOISE_TABLE))
     frequency, total, parts = noise.split_densities(names, table, {"transistor": "xa.", "resistor": "xb."})
     assert frequency == pytest.approx([10, 1e3])
     flicker, thermal = parts["transistor"]
@@ -192,11 +226,16 @@ def test_noise_table_splits_flicker_from_the_rest():
         noise.split_densities(names, table, {"absent": "xc."})
 
 
-@pytest.mark.parametrize("name", ["model_noise_truncated.raw", "model_noise_not_a_number.raw",
-                                  "model_noise_empty.raw", "model_noise_missing.raw"])
-def test_garbled_noise_tables_fail(name):
+@pytest.mark.parametrize("text", [
+    NOISE_TABLE[:NOISE_TABLE.rindex("\t4.0000")],
+    NOISE_TABLE.replace("\t3.000000000000000e-01", "\tnan_value"),
+    "",
+], ids=["truncated", "not_a_number", "empty"])
+def test_garbled_noise_tables_fail(tmp_path, text):
     with pytest.raises(MeasureError):
-        noise.read_raw(CASES / name)
+        noise.read_raw(noise_table(tmp_path, "noise.raw", text))
+    with pytest.raises(MeasureError):
+        noise.read_raw(tmp_path / "missing.raw")
 
 
 def test_a_weighting_known_points():

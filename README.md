@@ -54,9 +54,7 @@ The circuit follows the cross-connected sensor of "An Unbiased MEMS Capacitance-
 
 ## Results
 
-The datasheet, `doc/datasheet.md`, holds the electrical characteristics at tt, slow and fast, the mismatch spread, the noise budget and the plots, each naming the run that made it. In short, on the circuit of commit 42adeaf with the ring, header and restorers extracted: f0 is 26.42, 23.72 and 29.15 MHz and k is 19.97, 19.46 and 19.51 kHz/fF at tt, slow and fast (single `sense` runs), and the whole circuit settles within 1 us and draws 81 uA at tt. The logic routes with no violation and 23.8 ns of setup and 0.11 ns of hold slack (the same sign-off run of commit 2a745ae below, whose logic and flow are unchanged since).
-
-The last complete sign-off run, `signoff run signoff/sukcco.toml` on a clean clone of commit 2a745ae with the ring of commit 348a043 (2026-12-23, 60 min on 5 cores beside other work), passed 22 of 24 spec items. The two that failed were the project rows `sqnr_any_f0` (48.7 dB at fast) and `sqnr_any_f0_mismatch` (46.9 dB in the worst sample), which the resized ring of commit 42adeaf addresses (design notes, Sensitivity raised for the counter's dips). Its fault check caught 3 of 4 faults; the fourth, the model figure of `sns_mb_on_ph3`, gave no value rather than a failing one, so the model now prints the edges out of the ring's order as the figure of the `edge_order` row, which the fault fails (`edge_order_errors = 2`, `sqnr_any_f0_db = 26.1` with the fault at tt). Rows and parts that are not met yet are listed in `signoff/pending`, which CI prints.
+The datasheet, `doc/datasheet.md`, holds the electrical characteristics at tt, slow and fast, the mismatch spread, the noise budget and the plots, each naming the run that made it. The CI run of `.ci/run` on a clean clone of commit 42adeaf (2026-12-23) gave SIGNOFF PASS for `signoff/sukcco.toml` (25 of 25 spec items, 4 of 4 faults) and for the three drawn cells. With the ring, header and restorers extracted, f0 is 26.42, 23.71 and 29.15 MHz and k is 19.97, 19.46 and 19.51 kHz/fF at tt, slow and fast, and the whole circuit settles within 1 us and draws 81 uA at tt. The model gives a least SQNR over the f0 scan of 53.7, 52.8 and 50.9 dB, and 51.3 dB in the worst of 20 mismatch samples. The A-weighted SNR, an estimate and a stretch row, is 34 dBA. The logic routes with no violation and 23.8 ns of setup and 0.11 ns of hold slack.
 
 ## Use
 
@@ -72,7 +70,7 @@ builds the logic, draws the layouts and runs the whole circuit at typical (the `
 make check
 ```
 
-runs the unit tests, draws the layouts and then runs `signoff run` on every configuration in `signoff/`. It fails on SIGNOFF FAIL. `.ci/run` installs the Python packages, checks that the tools are present, runs `make check` and prints `signoff/pending`. The CI run of commit 348a043 took 1663 s on 8 cores. With the model bench (23 runs), the flow and the fourth fault, `signoff run signoff/sukcco.toml` alone took 60 min on 5 cores for commit 2a745ae (spec 2507 s, faults 1106 s), so CI now runs about twice its aim of 30 minutes.
+runs the unit tests, draws the layouts and then runs `signoff run` on every configuration in `signoff/`. It fails on SIGNOFF FAIL. `.ci/run` installs the Python packages, checks that the tools are present, runs `make check` and prints `signoff/pending`. The CI run of commit 348a043 took 1663 s on 8 cores. The CI run of commit 42adeaf took 3604 s on 8 cores (spec 2491 s and faults 1036 s of `signoff/sukcco.toml`), twice its aim of 30 minutes, because the model bench adds 23 runs of about 4 minutes and the faults rerun `sense` and `model` at three corners.
 
 | target | what it does |
 |---|---|

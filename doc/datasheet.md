@@ -77,11 +77,11 @@ The logic raises pre with en and drops it on the second frame clock edge, so the
 
 Conditions are the corners of the specification: tt (1.2 V, 27 C), slow (ss, 1.08 V, -20 C, worst-case passives) and fast (ff, 1.32 V, 85 C, best-case passives), with the capsule of 0.8 pF, 2 kOhm, Cp1 150 fF and Cp2 2 pF, iref of 5 uA and a 2.75 MHz frame clock. In every transistor figure the ring, header and restorers are extracted from their layouts and the bias, power-down and decap cells are on their schematics, which signoff labels "schematic". Model figures come from the `model` bench, which simulates the same netlists.
 
-The transistor figures come from single `signoff sim signoff/sukcco.toml BENCH --corner tt,slow,fast --samples 0` runs of the `sense`, `whole`, `grounded`, `powerdown` and `restore` benches on the circuit of commit 42adeaf (2026-12-23). The model figures come from `signoff sim signoff/sukcco.toml model --corner tt,slow,fast --samples 0` on the same commit. The logic figures come from `signoff run signoff/sukcco.toml` on a clean clone of commit 2a745ae (2026-12-23), whose logic and flow are unchanged since.
+Every figure in the table below comes from the CI run of `.ci/run` on a clean clone of commit 42adeaf (2026-12-23, 3604 s, SIGNOFF PASS for `signoff/sukcco.toml` and the three drawn cells, four of four planted faults caught), except the supply current at slow and fast, which the specification does not set and which comes from a single `signoff sim signoff/sukcco.toml whole --corner tt,slow,fast --samples 0` run of the same circuit. The `sense` figures of the second table come from a single `sense` run of the same circuit and agree with the CI run in every digit shown. The logic and flow figures are those of the same CI run.
 
 | parameter | source | limit | tt | slow | fast | unit |
 |---|---|---|---|---|---|---|
-| rest frequency f0 | extracted | 8 to 30 | 26.42 | 23.72 | 29.15 | MHz |
+| rest frequency f0 | extracted | 8 to 30 | 26.42 | 23.71 | 29.15 | MHz |
 | rest sensitivity k, +9 and -9 fF | extracted | at least 6 | 19.97 | 19.46 | 19.51 | kHz/fF |
 | cross-connected over grounded sensitivity | extracted | at least 1.5 | 3.63 | | | |
 | enable to a period within 1% | extracted, whole circuit | at most 10 | 0.891 | 0.914 | 0.962 | us |
@@ -113,13 +113,13 @@ An empty cell is a corner at which the row is not run. Rows marked project are t
 
 ## Mismatch
 
-The mismatch run takes 20 fixed-seed samples at tt, untrimmed. For the resized circuit of commit 42adeaf a `sense` run of the 20 samples gave k of 19.74 to 20.25 kHz/fF and an edge spread of 0.0011 to 0.0049 cycle. For the circuit of commit 348a043 (k of 14.7 kHz/fF) k ranged from 14.64 to 14.93 kHz/fF, the edge spread from 0.0077 to 0.0141 cycle and the least SQNR over the f0 scan from 46.9 to 50.4 dB (`signoff run signoff/sukcco.toml` on a clean clone of commit 2a745ae, 2026-12-23). The samples of the resized circuit are judged by the rows `k_mismatch`, `edge_spread_mismatch` and `sqnr_any_f0_mismatch` in the sign-off run of commit 42adeaf.
+The mismatch run takes 20 fixed-seed samples at tt, untrimmed. For the circuit of commit 348a043 (k of 14.7 kHz/fF) k ranged from 14.64 to 14.93 kHz/fF, the edge spread from 0.0077 to 0.0141 cycle and the least SQNR over the f0 scan from 46.9 to 50.4 dB (`signoff run signoff/sukcco.toml` on a clean clone of commit 2a745ae, 2026-12-23). In the CI run of commit 42adeaf the 20 samples gave k of 19.74 to 20.24 kHz/fF, an edge spread of 0.0011 to 0.0049 cycle and a least SQNR over the f0 scan of 51.3 to 54.0 dB (model).
 
 ## Noise budget
 
 The frame count carries the ring frequency, so every noise source is expressed as frequency noise and compared with the tone's deviation of k times 9 fF. Quantization comes from the counter model. The ring devices' noise comes from `.noise` of the ring with every phase held at half the rail, weighted by the stage delays and converted with S_f = f0^2 S_i / (2 I)^2. The header and mirror noise comes from `.noise` of their output current with the rail held, converted with the measured d ln f / d ln I. ngspice has no periodic noise analysis, so every part except quantization is an estimate.
 
-Each part is given as the SNR that it alone would leave in 20 Hz to 6.8 kHz, unweighted, with the tone of 9 fF peak at 1 kHz (`model` bench on commit 42adeaf).
+Each part is given as the SNR that it alone would leave in 20 Hz to 6.8 kHz, unweighted, with the tone of 9 fF peak at 1 kHz (`model` bench in the CI run of commit 42adeaf).
 
 | part | tt | slow | fast |
 |---|---|---|---|
@@ -151,7 +151,7 @@ The model parameters behind these figures:
 
 ## Plots
 
-`make plots` runs the `model` and `whole` benches at the three corners and draws the plots with `doc/plots.py`. The plots in `doc/` were drawn by `doc/plots.py` from the `model` runs named above and the `whole` runs of the same commit.
+`make plots` runs the `model` and `whole` benches at the three corners and draws the plots with `doc/plots.py`. The plots in `doc/` were drawn by `doc/plots.py` from single `model` and `whole` runs of commit 42adeaf, whose figures agree with the CI run.
 
 | plot | file |
 |---|---|
@@ -180,4 +180,4 @@ The five ring stages lie in one row with a dummy at each end. The header's sourc
 - frame_valid stays high as long as the count is valid, rather than for one frame clock per new count.
 - The logic times the release of rst_n against clk_frame, so the system must release it in step with the frame clock.
 - The corner crossings and mode-change runs were made on the ring of commit f545340 and are not yet repeated for the resized ring.
-- Rows and parts not yet met are listed in `signoff/pending`, which CI prints.
+- Items not yet done are listed in `signoff/pending`, which CI prints.

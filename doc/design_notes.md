@@ -86,7 +86,7 @@ k was raised from about 14 to about 19.5 kHz/fF. Fast binds, because k / f0 is l
 | 1 | the ring of commit 348a043, header ratio 9.5 (49 uA), extracted | 20.17, 18.38, 21.50 | 14.69, 14.62, 13.78 | 0.012, 0.018, 0.013 | 50.12, 49.37, 48.70 (`model` bench) |
 | 2 | header current alone raised to about 68 uA, extracted, fast only | 27.09 at fast | 16.20 at fast | 0.020 at fast | 49.54 at fast (counter model) |
 | 3 | stage 2 at 17/0.25 and 6/0.25 um, 71 uA from an ideal source, ring on its schematic | 26.39, 25.33, 27.27 | 19.74, 20.32, 18.04 | 0.018, 0.030, 0.018 | 52.39, 51.54, 51.01 (counter model) |
-| 4 | as 3, stage 1 at 18.9/0.5 and 5.9/0.5 um, weak stages resized for the edge pairs, header ratio 12 (62 uA), extracted | 26.42, 23.71, 29.15 | 19.97, 19.46, 19.51 | 0.003, 0.019, 0.017 | the `model` bench of the sign-off run |
+| 4 | as 3, stage 1 at 18.9/0.5 and 5.9/0.5 um, weak stages resized for the edge pairs, header ratio 12 (62 uA), extracted | 26.42, 23.71, 29.15 | 19.97, 19.46, 19.51 | 0.003, 0.019, 0.017 | 53.7, 52.8, 50.9 (`model` bench, CI run of commit 42adeaf) |
 
 Raising the current alone lowers k / f0 at fast (0.64 to 0.60 kHz/fF per MHz), because the rail rises and the drive exponent falls, so f0 would pass 30 MHz before k reached 18.5. The gain in attempts 3 and 4 comes from the capsule share. A shorter stage 2 puts less gate load on ph1, which lowers C0. Its drive moves more over the corners than that of the long weak stages, which is why the edge pairs were balanced between slow and fast again and stages 3 to 5 now differ from each other. Stage 2 at 0.25 um departs from the 0.5 um rule of the ring above, which the edge spread rows keep in check. The figures of attempts 2 to 4 come from single `signoff sim signoff/sukcco.toml sense` runs on copies of the tree, or from the same bench with an ideal current source in place of the header where it says so.
 
