@@ -81,6 +81,28 @@ mismatch: layout
 clean:
 	rm -rf build
 
+DECIMATOR := build/decimator
+DECIMATOR_RTL := rtl/sukcco_decimator.sv rtl/sukcco_clock_gate.sv rtl/sukcco_decimator_coefficients.svh
+
+.PHONY: decimator decimator-bench decimator-cases decimator-coefficients
+
+decimator: $(DECIMATOR)/sukcco_decimator_tb.vvp
+
+$(DECIMATOR)/sukcco_decimator_tb.vvp: bench/sukcco_decimator_tb.sv $(DECIMATOR_RTL)
+	mkdir -p $(DECIMATOR)
+	iverilog -g2012 -I rtl -o $@ bench/sukcco_decimator_tb.sv $(filter %.sv,$(DECIMATOR_RTL))
+
+decimator-bench: $(DECIMATOR)/sukcco_decimator_tb.vvp
+	vvp -n $<
+
+# rewrites rtl/sukcco_decimator_coefficients.svh, which the RTL and model/decimator.py read
+decimator-coefficients:
+	$(PYTHON) model/decimator_design.py
+
+# rewrites the frame streams in tests/cases that decimator-bench replays
+decimator-cases:
+	$(PYTHON) model/frame_streams.py
+
 .PHONY: flow-bench
 
 # the flow's own output goes to a log, so only the three figures reach signoff

@@ -5,8 +5,8 @@ sukcco model: ring at three capsule values, the rest steps and a reference curre
 xdut vdda 0 iref en pre sns_bp sns_mb clk1 clk2 clk3 clk4 clk5 sukcco_analog
 
 .param tpre=0.3u tpre_end=0.845u
-.param thold=0.9u tw=0.6u
-.param w1=2.5u w2={w1+tw+thold} w3={w2+tw+thold} w4={w3+tw+thold} w5={w4+tw+thold} w6={w5+tw+thold}
+.param thold=0.7u tw=0.3u
+.param w1=1.6u w2={w1+tw+thold} w3={w2+tw+thold} w4={w3+tw+thold} w5={w4+tw+thold} w6={w5+tw+thold}
 .param tend={w6+tw}
 .csparam w1={w1}
 .csparam w2={w2}

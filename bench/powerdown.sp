@@ -3,7 +3,7 @@ sukcco powerdown: analog supply current after the front end is powered down from
 .include ../ip/sukcco_analog.sp
 
 .param vdd=1.2
-.param tpre=1u tpre_end=1.545u toff=4u
+.param tpre=0.3u tpre_end=0.845u toff=2.5u
 
 * the reference has its own supply, so vdda carries the circuit alone
 vdda vdda 0 {vdd}
@@ -33,12 +33,12 @@ rbond_mb sns_mb nmem 1
 rbond_sub sns_mb nsub 1
 cp2 nmem nsub 2p
 
-.tran 5n 9u
+.tran 5n 7.5u
 
-.meas tran vring_run_v avg v(xdut.vring) from=3u to={toff}
-.meas tran ipd_avg avg i(vdda) from=7u to=9u
+.meas tran vring_run_v avg v(xdut.vring) from=2u to={toff}
+.meas tran ipd_avg avg i(vdda) from=5.5u to=7.5u
 .meas tran ipd_ua param='-ipd_avg*1e6'
-.meas tran vring_pd_v avg v(xdut.vring) from=7u to=9u
-.meas tran iref_v avg v(iref) from=7u to=9u
+.meas tran vring_pd_v avg v(xdut.vring) from=5.5u to=7.5u
+.meas tran iref_v avg v(iref) from=5.5u to=7.5u
 
 .end

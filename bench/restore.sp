@@ -14,14 +14,15 @@ sukcco restore: level restorer on plain and capsule phases, both edges, static c
 .param edge=3n kick=0.6 kick_small=0.2
 .param rise_short=9n rise_long=17n
 .param start_5={rise_short-2.5n} start_10={rise_short-5n} start_20={rise_long-10n}
-.param win_start=205n win_stop=1205n
+* the window spans 17 cycles at 32 MHz and 8 at 15 MHz, each edge at least 1 ns from its ends
+.param win_start=205n win_stop=738.6n
 .csparam win_start={win_start}
 .csparam win_stop={win_stop}
 .csparam fhigh={fhigh}
 .csparam flow={flow}
 
 * delays are taken on one edge of each kind late in the window, from 2 ns before the edge starts
-.param cycle_high=28 cycle_low=13
+.param cycle_high=14 cycle_low=6
 .param rise_p32={rise_short+cycle_high*thigh-2n} fall_p32={rise_p32+thigh/2}
 .param rise_c5={start_5+cycle_high*thigh-2n} fall_c5={rise_c5+thigh/2}
 .param rise_c10={start_10+cycle_high*thigh-2n} fall_c10={rise_c10+thigh/2}
@@ -29,7 +30,7 @@ sukcco restore: level restorer on plain and capsule phases, both edges, static c
 .param rise_c20={start_20+cycle_low*tlow-2n} fall_c20={rise_c20+tlow/2}
 
 * power-down timing
-.param tpd=300n tfall=300n
+.param tpd=200n tfall=200n
 
 * supplies, one for each static and power-down case
 vddp vdda_p 0 {vdd}
@@ -126,13 +127,13 @@ cdl out_dl 0 10f
 cdh out_dh 0 10f
 ccin out_cin 0 10f
 
-.tran 50p 1260n
+.tran 50p 745n
 
 * static supply current, vring up
-.meas tran isl avg i(vddsl) from=600n to=1200n
-.meas tran ish avg i(vddsh) from=600n to=1200n
-.meas tran islh avg i(vddslh) from=600n to=1200n
-.meas tran ishh avg i(vddshh) from=600n to=1200n
+.meas tran isl avg i(vddsl) from=400n to=740n
+.meas tran ish avg i(vddsh) from=400n to=740n
+.meas tran islh avg i(vddslh) from=400n to=740n
+.meas tran ishh avg i(vddshh) from=400n to=740n
 .meas tran istatic_low_na param='-min(isl, islh)*1e9'
 .meas tran istatic_high_na param='-min(ish, ishh)*1e9'
 .meas tran istatic_na param='max(istatic_low_na, istatic_high_na)'
@@ -198,10 +199,10 @@ ccin out_cin 0 10f
 .meas tran cin_ff param='max(abs(qrise), abs(qfall))/rail_lo*1e15'
 
 * power-down, rail at vss: supply current, and each output at a rail
-.meas tran ipd avg i(vddpd) from=900n to=1250n
+.meas tran ipd avg i(vddpd) from=500n to=745n
 .meas tran ipd_na param='-ipd*1e9/2'
-.meas tran pd_out_low_v find v(out_dl) at=1250n
-.meas tran pd_out_high_v find v(out_dh) at=1250n
+.meas tran pd_out_low_v find v(out_dl) at=745n
+.meas tran pd_out_high_v find v(out_dh) at=745n
 .meas tran pd_float_v param='max(min(abs(pd_out_low_v), abs(vdd-pd_out_low_v)), min(abs(pd_out_high_v), abs(vdd-pd_out_high_v)))'
 
 .control

@@ -12,14 +12,15 @@ sukcco restore_alone: one clean output edge each way a cycle, and equal delays, 
 .param edge=3n kick=0.6
 .param rise_short=9n rise_long=17n
 .param start_5={rise_short-2.5n} start_10={rise_short-5n} start_20={rise_long-10n}
-.param win_start=205n win_stop=1205n
+* the window spans 17 cycles at 32 MHz and 8 at 15 MHz, each edge at least 1 ns from its ends
+.param win_start=205n win_stop=738.6n
 .csparam fhigh={fhigh}
 .csparam flow={flow}
 .csparam win_start={win_start}
 .csparam win_stop={win_stop}
 
 * delays are taken on one edge of each kind late in the window, from 2 ns before the edge starts
-.param cycle_high=28 cycle_low=13
+.param cycle_high=14 cycle_low=6
 .param rise_p32={rise_short+cycle_high*thigh-2n} fall_p32={rise_p32+thigh/2}
 .param rise_c5={start_5+cycle_high*thigh-2n} fall_c5={rise_c5+thigh/2}
 .param rise_c10={start_10+cycle_high*thigh-2n} fall_c10={rise_c10+thigh/2}
@@ -72,7 +73,7 @@ cc10h out_c10h 0 10f
 cc20l out_c20l 0 10f
 cc20h out_c20h 0 10f
 
-.tran 20p 1250n
+.tran 20p 745n
 
 * delays from the input's mid-rail to the output's
 .meas tran rp32l trig v(in_p32l) val={rail_lo/2} td={rise_p32} rise=1 targ v(out_p32l) val={vdd/2} td={rise_p32} rise=1

@@ -24,10 +24,9 @@ try:
 except MeasureError as error:
     sys.exit(f"edge spacing: {error}")
 
-# f0 and k from whole cycles of clk1, the two +9 fF windows averaged by period
+# f0 and k from whole cycles of both edges of every clock, the two +9 fF windows averaged by period
 try:
-    f0, up_first, down, up_second = [ring.window_frequency(time, clocks[0], vdd / 2, *window)[0]
-                                     for window in windows]
+    f0, up_first, down, up_second = [ring.edges_frequency(time, clocks, vdd / 2, *window) for window in windows]
 except MeasureError as error:
     sys.exit(f"frequency: {error}")
 f_up = 2 / (1 / up_first + 1 / up_second)
@@ -37,8 +36,12 @@ print("\n".join(edge_lines(edges)))
 print(f"edge_cycles = {cycles}")
 print(f"edge_spread = {spread:.5f}")
 print(f"edge_spread_ten = {spread_ten:.5f}")
-print(f"scan_f0_mhz = {f0 / 1e6:.6g}")
-print(f"scan_k_khz_per_ff = {k * 1e-18:.6g}")
+print(f"edge_order_errors = {counter.order_errors(edges)}")
+print(f"f0_mhz = {f0 / 1e6:.6g}")
+print(f"f_up_mhz = {f_up / 1e6:.6g}")
+print(f"f_down_mhz = {down / 1e6:.6g}")
+print(f"k_khz_per_ff = {k * 1e-18:.6g}")
+print(f"drift_pct = {100 * abs(up_second / up_first - 1):.6g}")
 
 # the scan needs a ring that a larger capsule slows; without it sqnr_any_f0_db is left unprinted,
 # so its row reads no value and fails

@@ -23,6 +23,7 @@ module sukcco_frame_tb;
   logic [4:0] phase;
   logic [7:0] frame_count;
   logic       frame_valid;
+  logic       frame_both;
   logic       pre;
 
   sukcco_frame dut (
@@ -37,6 +38,7 @@ module sukcco_frame_tb;
     .clk5        (phase[4]),
     .frame_count (frame_count),
     .frame_valid (frame_valid),
+    .frame_both  (frame_both),
     .pre         (pre)
   );
 
@@ -151,6 +153,7 @@ module sukcco_frame_tb;
   task automatic check_known;
     if ($isunknown(frame_count)) unknown_outputs++;
     if ($isunknown(frame_valid)) unknown_outputs++;
+    if ($isunknown(frame_both)) unknown_outputs++;
     if ($isunknown(pre)) unknown_outputs++;
   endtask
 
@@ -230,6 +233,9 @@ module sukcco_frame_tb;
           fail($sformatf("frame_valid high %0d frame edges after both changed", mode_edges));
         if (frame_count !== expected_count())
           fail($sformatf("frame_count %0d, expected %0d with %s", frame_count, expected_count(),
+                         counted_edges(mode_sampled[4])));
+        if (frame_both !== mode_sampled[4])
+          fail($sformatf("frame_both %b with frame_count summed with %s", frame_both,
                          counted_edges(mode_sampled[4])));
         compared++;
         if (!mode_sampled[4]) compared_rising++;
@@ -375,10 +381,12 @@ module sukcco_frame_tb;
             clk_frame = 1'b1;
             frames++;
             #SETTLE_STEP;
-            if (frame_count !== value[mode ? 1 : 2] || frame_valid !== value[3][0]) begin
+            if (frame_count !== value[mode ? 1 : 2] || frame_valid !== value[3][0]
+                || (frame_valid === 1'b1 && frame_both !== mode)) begin
               mismatches++;
-              fail($sformatf("case %s, %s, frame %0d: frame_count %0d and frame_valid %b, expected %0d and %0d",
-                             name, mode_name, frames, frame_count, frame_valid, value[mode ? 1 : 2], value[3]));
+              fail($sformatf({"case %s, %s, frame %0d: frame_count %0d, frame_valid %b and frame_both %b, ",
+                              "expected %0d, %0d and %b"}, name, mode_name, frames, frame_count, frame_valid,
+                             frame_both, value[mode ? 1 : 2], value[3], mode));
             end
           end else
             trouble = "garbled";

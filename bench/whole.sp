@@ -56,6 +56,10 @@ aout [d_count7 d_count6 d_count5 d_count4 d_count3 d_count2 d_count1 d_count0 d_
 * pre-charge pulse from the logic, through a gate's output resistance
 rpre pre_logic pre 1k
 
+* ngspice lowers trtol to 1 in a deck with xspice devices, which doubles the time points, and xtrtol sets it back.
+* the settling and count figures need the period to 0.1%, and reltol 1e-3 keeps it within 0.03% of a 1e-4 run.
+.option xtrtol=7 reltol=1e-3
+
 .tran 0.5n {tstop}
 
 * supply current over the last 4 us, reference counted

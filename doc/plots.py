@@ -11,7 +11,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from model import counter  # noqa: E402
+from model import counter, decimator, spectrum  # noqa: E402
 from model.measure import read_waves, rising_edges  # noqa: E402
 
 CORNERS = ("tt", "slow", "fast")
@@ -106,8 +106,8 @@ def settling(runs, path):
         time, waves = read_waves(run_folder(runs, "whole", corner) / "whole.dat", 11)
         edges = rising_edges(time, waves[0], VDD[corner] / 2)
         axes.plot(edges[1:] * 1e6, np.diff(edges) * 1e9, color=COLOURS[corner], linewidth=0.8, label=corner)
-    axes.axvline(1, color="black", linestyle=":", linewidth=0.8)
-    axes.set_xlabel("time (us), en rises at 1 us")
+    axes.axvline(0.3, color="black", linestyle=":", linewidth=0.8)
+    axes.set_xlabel("time (us), en rises at 0.3 us")
     axes.set_ylabel("ring period (ns)")
     axes.legend()
     axes.grid(alpha=0.3)
@@ -133,6 +133,44 @@ def edge_spacing(records, path):
     save(figure, path)
 
 
+def decimator_response(path):
+    frequency = np.geomspace(10, counter.FRAME_RATE / 2, 4000)
+    gain = np.abs(decimator.response(frequency))
+    gain_db = 20 * np.log10(gain / np.abs(decimator.response(1e3)) + 1e-12)
+    figure, panels = plt.subplots(2, 1, figsize=(SIZE[0], 2 * SIZE[1]))
+    panels[0].semilogx(frequency, gain_db, linewidth=0.7)
+    panels[0].axhline(-50, color="black", linestyle="--", linewidth=0.8)
+    panels[0].axvspan(100, 6.8e3, color="tab:green", alpha=0.08)
+    panels[0].set_ylim(-140, 5)
+    panels[0].set_ylabel("gain against 1 kHz (dB)")
+    panels[0].set_title("frame count to pcm, with the DC blocker", fontsize=9)
+    inside = (frequency >= 100) & (frequency <= 6.8e3)
+    panels[1].semilogx(frequency[inside], gain_db[inside], linewidth=0.8)
+    panels[1].set_ylim(-0.6, 0.6)
+    panels[1].set_ylabel("passband, 100 Hz to 6.8 kHz (dB)")
+    panels[1].set_xlabel("frequency (Hz)")
+    for axes in panels:
+        axes.grid(alpha=0.3)
+    save(figure, path)
+
+
+def pcm_spectrum(record, path):
+    figures = record["figures"]
+    pcm, tone = decimator.pcm_record(figures["f0_mhz"] * 1e6, figures["k_transistor_khz_per_ff"] * 1e18,
+                                     np.array(record["edges"]))
+    frequency, power = spectrum.power_spectrum(pcm, decimator.OUTPUT_RATE)
+    figure, axes = plt.subplots(figsize=SIZE)
+    axes.semilogx(frequency[1:], 10 * np.log10(power[1:] / (2 ** 15) ** 2 * 2 + 1e-30), linewidth=0.7)
+    axes.axvspan(20, 6.8e3, color="tab:green", alpha=0.08)
+    axes.set_ylim(-150, 0)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("power per bin (dBFS)")
+    axes.set_title(f"pcm at tt, 9 fF peak at {tone:.0f} Hz, SQNR {figures['sqnr_pcm_db']:.1f} dB in 6.8 kHz",
+                   fontsize=9)
+    axes.grid(alpha=0.3)
+    save(figure, path)
+
+
 def main():
     runs, out = Path(sys.argv[1]), Path(sys.argv[2])
     records = {corner: model_record(runs, corner) for corner in CORNERS}
@@ -142,6 +180,8 @@ def main():
     sqnr_scan(records, out / "plot_sqnr_scan.png")
     settling(runs, out / "plot_settling.png")
     edge_spacing(records, out / "plot_edges.png")
+    decimator_response(out / "plot_decimator_response.png")
+    pcm_spectrum(records["tt"], out / "plot_pcm_spectrum.png")
 
 
 if __name__ == "__main__":

@@ -26,6 +26,28 @@ def window_frequency(time, clock, threshold, start, stop):
     return (edges.size - 1) / (edges[-1] - edges[0]), drift, edges
 
 
+def edges_frequency(time, clocks, threshold, start, stop):
+    """Frequency inside a window from both edges of every clock, whole cycles of each edge sequence, averaged.
+
+    Each crossing carries the same interpolation error, so ten edge sequences read a short window about three times
+    closer than the rising edges of one clock.
+    """
+    time = np.asarray(time, dtype=float)
+    clocks = np.asarray(clocks, dtype=float)
+    if clocks.ndim != 2 or time.ndim != 1 or clocks.shape[1] != time.size:
+        raise MeasureError("clocks must be one row a clock, sampled at the given times")
+    inside = (time >= start) & (time <= stop)
+    frequencies = []
+    for clock in clocks:
+        for sign in (1, -1):
+            edges = rising_edges(time[inside], sign * clock[inside], sign * threshold)
+            if edges.size < 5:
+                raise MeasureError(f"{edges.size} edges of one kind between {start:.3g} s and {stop:.3g} s, "
+                                   "five or more needed")
+            frequencies.append((edges.size - 1) / (edges[-1] - edges[0]))
+    return float(np.mean(frequencies))
+
+
 def window_mean(time, value, start, stop):
     """Time average of a waveform between start and stop, on the simulator's own time points."""
     inside = (time >= start) & (time <= stop)

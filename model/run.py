@@ -5,7 +5,6 @@ Run from the project's root by signoff, with SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOF
 
 import json
 import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -14,8 +13,9 @@ import numpy as np
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from model import counter, noise, ring, spectrum  # noqa: E402
+from model import counter, decimator, noise, ring, spectrum  # noqa: E402
 from model.measure import MeasureError, edge_spread, read_waves, restored_edges  # noqa: E402
+from model.simulate import simulate, write_deck  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -27,28 +27,6 @@ SCAN_TARGET_DB = 50.0
 # states of the ring run, in the order of its windows
 REST, UP, DOWN, HIGH, LOW, MORE_CURRENT = range(6)
 STATE_CAPSULE = (CAPSULE, CAPSULE + STEP, CAPSULE - STEP, 1.0e-12, 0.6e-12, CAPSULE)
-
-FAILURES = ("timestep too small", "simulation interrupted", "aborted", "no such vector", "singular matrix")
-
-
-def write_deck(name, folder, header, netlist):
-    """The bench's deck with the sign-off header and netlist after its title line."""
-    lines = (ROOT / "bench" / name).read_text().splitlines()
-    lines = [line.replace(".include ../ip/", f".include {ROOT}/ip/") for line in lines]
-    text = [lines[0], f".include {header}", f".include {netlist}", *lines[1:]]
-    (folder / name).write_text("\n".join(text) + "\n")
-
-
-def simulate(name, folder, outputs):
-    log = folder / f"{Path(name).stem}.log"
-    with log.open("w") as stream:
-        result = subprocess.run(["ngspice", "-b", name], cwd=folder, stdout=stream, stderr=subprocess.STDOUT)
-    text = log.read_text().lower()
-    trouble = [failure for failure in FAILURES if failure in text]
-    missing = [output for output in outputs if not (folder / output).is_file()]
-    if result.returncode != 0 or trouble or missing:
-        raise MeasureError(f"{name}: exit {result.returncode}, {trouble or 'no failure message'}, missing {missing}")
-
 
 def read_sweep(path):
     """Rail voltage and header current of a DC sweep."""
@@ -66,9 +44,9 @@ def measure_ring(folder, vdd):
 
     states = []
     for start in starts:
-        frequency, drift, edges = ring.window_frequency(time, clocks[0], vdd / 2, start, start + length)
+        _, drift, edges = ring.window_frequency(time, clocks[0], vdd / 2, start, start + length)
         states.append({
-            "frequency": frequency,
+            "frequency": ring.edges_frequency(time, clocks, vdd / 2, start, start + length),
             "drift": drift,
             "rail": ring.window_mean(time, rail, edges[0], edges[-1]),
             "edges": edges,
@@ -150,6 +128,11 @@ def main():
     sqnr, placements, scan, worst_f0, worst_sqnr = modes["both"]
     sqnr_rising, _, scan_rising, worst_f0_rising, worst_sqnr_rising = modes["rising"]
 
+    # decimator against the ideal filter, at f0 and over a coarse scan
+    sqnr_pcm = decimator.sqnr_pcm_db(f0, k_transistor, edges)
+    coarse, scan_pcm = decimator.sqnr_pcm_scan(f0, k_transistor, edges)
+    scan_ideal = np.array([spectrum.sqnr_at(placement, k_transistor, edges) for placement in coarse])
+
     # noise budget
     signal = (k_transistor * spectrum.PEAK) ** 2 / 2
     quantization, quantization_weighted, frequency, power = quantization_parts(f0, k_transistor, edges)
@@ -195,6 +178,9 @@ def main():
         "sqnr_any_f0_db": worst_sqnr,
         "sqnr_worst_f0_mhz": worst_f0 / 1e6,
         "scan_below_target_pct": 100 * np.mean(scan < SCAN_TARGET_DB),
+        "sqnr_pcm_db": sqnr_pcm,
+        "sqnr_pcm_error_db": abs(sqnr_pcm - sqnr),
+        "sqnr_pcm_scan_error_db": np.max(np.abs(scan_pcm - scan_ideal)),
         "sqnr_rising_db": sqnr_rising,
         "sqnr_any_f0_rising_db": worst_sqnr_rising,
         "sqnr_worst_f0_rising_mhz": worst_f0_rising / 1e6,
@@ -220,6 +206,9 @@ def main():
         "scan_f0_mhz": (placements / 1e6).tolist(),
         "scan_sqnr_db": scan.tolist(),
         "scan_rising_sqnr_db": scan_rising.tolist(),
+        "coarse_f0_mhz": (coarse / 1e6).tolist(),
+        "coarse_sqnr_pcm_db": scan_pcm.tolist(),
+        "coarse_sqnr_db": scan_ideal.tolist(),
         "spectrum_hz": frequency[band].tolist(),
         "spectrum_counts2": power[band].tolist(),
     }

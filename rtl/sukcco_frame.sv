@@ -10,6 +10,7 @@ module sukcco_frame (
   input  logic       clk5,
   output logic [7:0] frame_count,
   output logic       frame_valid,
+  output logic       frame_both,
   output logic       pre
 );
 
@@ -88,7 +89,8 @@ module sukcco_frame (
       gray_sync <= gray_meta;
     end
 
-  // differences and sum
+  // differences and sum. frame_both is the mode in which frame_count was
+  // summed, so it takes both_summed at the edge that loads frame_count
   logic [2*PHASES-1:0][WIDTH-1:0] sample;
   logic [2*PHASES-1:0][WIDTH-1:0] previous;
   logic [2*PHASES-1:0][WIDTH-1:0] difference;
@@ -108,9 +110,11 @@ module sukcco_frame (
     if (!rst_n) begin
       previous    <= '0;
       frame_count <= '0;
+      frame_both  <= 1'b0;
     end else begin
       previous    <= sample;
       frame_count <= total;
+      frame_both  <= both_summed;
     end
 
   // wake synchroniser and pre-charge pulse

@@ -429,9 +429,23 @@ def test_sense_post_of_a_known_run(tmp_path):
     assert [figures[f"fall{number}_cycle"] for number in range(1, 6)] == pytest.approx(falls, abs=1e-4)
     assert figures["edge_spread"] == pytest.approx(0, abs=1e-4)
     assert figures["edge_spread_ten"] == pytest.approx(0.027, abs=1e-4)
-    assert figures["scan_f0_mhz"] == pytest.approx(20, rel=1e-6)
-    assert figures["scan_k_khz_per_ff"] == pytest.approx(20, rel=1e-3)
+    assert figures["f0_mhz"] == pytest.approx(20, rel=1e-6)
+    assert figures["f_up_mhz"] == pytest.approx(19.82, rel=1e-6)
+    assert figures["f_down_mhz"] == pytest.approx(20.18, rel=1e-6)
+    assert figures["k_khz_per_ff"] == pytest.approx(20, rel=1e-3)
+    assert figures["drift_pct"] == pytest.approx(0, abs=1e-4)
+    assert figures["edge_order_errors"] == 0
     assert figures["sqnr_any_f0_db"] == pytest.approx(SENSE_LEAST_DB, abs=0.05)
+
+
+def test_sense_post_counts_edges_out_of_order(tmp_path):
+    # clk1 and clk2 falling swapped, so both sit in each other's place
+    falls = TEN[5:].copy()
+    falls[[0, 1]] = falls[[1, 0]]
+    sense_run(tmp_path, falls)
+    code, figures = sense_post(tmp_path)
+    assert code == 0
+    assert figures["edge_order_errors"] == 2
 
 
 def test_sense_post_fails_on_a_broken_run(tmp_path):

@@ -202,6 +202,26 @@ def test_window_frequency_and_drift():
         ring.window_frequency(time, clock, 0.0, 0.5e-6, 0.6e-6)
 
 
+def test_edges_frequency_reads_every_edge():
+    time = np.linspace(0, 1e-6, 200001)
+    # five phases a fifth of a cycle apart, duty cycles off a half, so a rising-only or halved count shows
+    clocks = np.array([np.sin(2 * np.pi * 22e6 * time - 2 * np.pi * phase / 5) + 0.1 for phase in range(5)])
+    assert ring.edges_frequency(time, clocks, 0.0, 0.2e-6, 0.5e-6) == pytest.approx(22e6, rel=1e-5)
+    slower = np.array([np.sin(2 * np.pi * 11e6 * time) for _ in range(5)])
+    assert ring.edges_frequency(time, slower, 0.0, 0.0, 1e-6) == pytest.approx(11e6, rel=1e-5)
+
+
+def test_edges_frequency_needs_five_edges_of_each_kind():
+    time = np.linspace(0, 1e-6, 200001)
+    clocks = np.array([np.sin(2 * np.pi * 22e6 * time) for _ in range(5)])
+    # a stuck clock among the five
+    clocks[3] = 1.0
+    with pytest.raises(MeasureError):
+        ring.edges_frequency(time, clocks, 0.0, 0.2e-6, 0.5e-6)
+    with pytest.raises(MeasureError):
+        ring.edges_frequency(time, clocks[0], 0.0, 0.2e-6, 0.5e-6)
+
+
 def test_least_picks_the_lowest_in_both_orders():
     placements = np.array([1.0, 2.0, 3.0])
     assert spectrum.least(placements, [52.0, 51.0, 49.0]) == (3.0, 49.0)

@@ -75,16 +75,16 @@ def test_alone_equal_delays_at_mid_rail(tmp_path):
 
 
 def test_alone_counts_runts_on_both_edges(tmp_path):
-    # an output that stops at 60% of the supply misses the 80% level up and down, 32 and 15 edges each way
+    # an output that stops at 60% of the supply misses the 80% level up and down, 17 and 8 edges each way
     results = run(tmp_path, "restore_alone.sp", high=0.6)
-    assert figure(results, "edge_errors") == 6 * 2 * 32 + 4 * 2 * 15
+    assert figure(results, "edge_errors") == 6 * 2 * 17 + 4 * 2 * 8
 
 
 def test_alone_dead_output_fails(tmp_path):
     results = run(tmp_path, "restore_alone.sp", fraction=5.0)
     assert results.get("skew_ns") == "failed"
     assert results.get("capsule_diff_ns") == "failed"
-    assert figure(results, "edge_errors") == 2 * 3 * (6 * 32 + 4 * 15)
+    assert figure(results, "edge_errors") == 2 * 3 * (6 * 17 + 4 * 8)
 
 
 def test_whole_bench_known_delays(tmp_path):
