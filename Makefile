@@ -105,7 +105,8 @@ decimator-cases:
 
 .PHONY: flow-bench
 
-# the flow's own output goes to a log, so only the three figures reach signoff
+# the flow, the activity bench on its netlist and the power analysis write to
+# a log, so only the figures reach signoff
 flow-bench:
 	mkdir -p build
 	./flow/run.sh >build/flow.log 2>&1 || { tail -n 40 build/flow.log >&2; exit 1; }

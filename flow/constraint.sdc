@@ -2,7 +2,9 @@ set ring_period 25.0
 set frame_period 363.636
 set ring_clocks {clk1 clk2 clk3 clk4 clk5}
 
-# clocks. the falling-edge counters of each phase are timed on its own clock
+# clocks. the falling-edge counters of each phase are timed on its own clock.
+# the decimator's gated clocks are clk_frame through the kit's clock gates,
+# which the timer follows and checks, so they need no clocks of their own
 foreach clock $ring_clocks {
   create_clock -name $clock -period $ring_period [get_ports $clock]
 }
@@ -28,7 +30,7 @@ source /opt/signoff/sdc.tcl
 set frame_clock [at_mean_arrival clk_frame]
 set wake_inputs [get_ports {en rst_n}]
 set control_inputs [get_ports {en rst_n both}]
-set frame_outputs [get_ports {frame_count[*] frame_valid pre}]
+set frame_outputs [get_ports {frame_count[*] frame_valid pre pcm[*] pcm_valid}]
 set_input_delay {*}$frame_clock -max [expr {0.2 * $frame_period}] $control_inputs
 set_input_delay {*}$frame_clock -min 0.0 $control_inputs
 set_output_delay {*}$frame_clock -max [expr {0.2 * $frame_period}] $frame_outputs
@@ -41,8 +43,9 @@ set_max_delay -ignore_clock_latency $ring_period \
 set_false_path -hold -from [get_clocks $ring_clocks] -to [get_clocks clk_frame]
 
 # en, and rst_n through the wake gate, clear the wake synchroniser
-# asynchronously and its two flops take the release, so only a bound is kept
-set wake_clears [get_pins {wake_meta*/RESET_B running*/RESET_B}]
+# asynchronously and its two flops take the release, so only a bound is kept.
+# pcm_valid is cleared the same way and released with a low d input
+set wake_clears [get_pins {frame/wake_meta*/RESET_B frame/running*/RESET_B decimator/pcm_valid*/RESET_B}]
 set_max_delay -ignore_clock_latency $frame_period -from $wake_inputs -to $wake_clears
 set_false_path -hold -from $wake_inputs -to $wake_clears
 

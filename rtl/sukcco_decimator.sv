@@ -70,8 +70,11 @@ module sukcco_decimator (
   assign first_step = phase == HALF_EARLY || phase == HALF_LATE || phase == COMPENSATOR_FIRST;
   assign half_write = frame_valid && (phase == HALF_EARLY + HALF_STEPS || phase == HALF_LATE + HALF_STEPS);
   assign output_edge = frame_valid && phase == OUTPUT_PHASE;
-  assign half_step = HALF_STEP_BITS'(half_early ? phase - HALF_EARLY : phase - HALF_LATE);
-  assign compensator_step = COMPENSATOR_STEP_BITS'(phase - COMPENSATOR_FIRST);
+  // the read selects hold still between multiplier steps, so the history
+  // muxes and the multiplier switch only while they are used
+  assign half_step = !(half_early || half_late) ? '0
+                     : HALF_STEP_BITS'(half_early ? phase - HALF_EARLY : phase - HALF_LATE);
+  assign compensator_step = !compensator_run ? '0 : COMPENSATOR_STEP_BITS'(phase - COMPENSATOR_FIRST);
 
   // clocks of the registers that change once a sample or less. the output
   // clock also runs on the first edge of a restart, to clear fill
@@ -115,7 +118,11 @@ module sukcco_decimator (
   logic [24:0] comb3;
   logic [22:0] half_history [HALF_TAPS];  // 0 to 255 x 43^3 / 4
 
-  assign comb1 = integrator3 - delay1;
+  // the comb adders see the integrator only in the frame before a comb edge
+  logic [24:0] comb_input;
+
+  assign comb_input = comb_edge ? integrator3 : delay1;
+  assign comb1 = comb_input - delay1;
   assign comb2 = comb1 - delay2;
   assign comb3 = comb2 - delay3;
 
@@ -154,7 +161,7 @@ module sukcco_decimator (
       pair = {2'b00, half_history[2 * half_step]} + {2'b00, half_history[HALF_TAPS - 1 - 2 * half_step]};
       coefficient = half_coefficient(half_step);
     end
-    product = pair * coefficient;
+    product = multiply ? pair * coefficient : 41'sd0;
   end
 
   always_ff @(posedge multiplier_clock or negedge rst_n)

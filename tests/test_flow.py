@@ -1,3 +1,4 @@
+import re
 import shutil
 import subprocess
 import sys
@@ -8,13 +9,20 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 REPORT = ROOT / "flow" / "report.py"
+BENCH = ROOT / "bench" / "sukcco_logic_tb.sv"
+RTL = ["rtl/sukcco_gray_counter.sv", "rtl/sukcco_frame.sv", "rtl/sukcco_clock_gate.sv", "rtl/sukcco_decimator.sv",
+       "rtl/sukcco_logic.sv"]
 
 # where each file sits in the flow's work folder
 PLACES = {
     "5_2_route.json": "logs/ihp-sg13g2/sukcco/base",
     "6_report.json": "logs/ihp-sg13g2/sukcco/base",
     "6_finish_corners.rpt": "reports/ihp-sg13g2/sukcco/base",
+    "6_power.rpt": "reports/ihp-sg13g2/sukcco/base",
 }
+
+NAMES = ["setup_slack_ns", "hold_slack_ns", "violations", "logic_area_um2", "frame_power_uw", "decimator_power_uw",
+         "logic_power_uw"]
 
 
 def work_folder(tmp_path, case, leave_out=None):
@@ -33,7 +41,7 @@ def report(work):
 
 def figures(stdout):
     lines = stdout.splitlines()
-    assert [line.split(" = ")[0] for line in lines] == ["setup_slack_ns", "hold_slack_ns", "violations"]
+    assert [line.split(" = ")[0] for line in lines] == NAMES
     return {name: value for name, value in (line.split(" = ") for line in lines)}
 
 
@@ -88,3 +96,79 @@ def test_broken_reports_fail(tmp_path, case, says):
     assert stdout == ""
     assert says in stderr
 
+
+
+def test_area_and_power_are_read_in_microwatts(tmp_path):
+    code, stdout, _ = report(work_folder(tmp_path, "flow_slow_setup"))
+    assert code == 0
+    found = figures(stdout)
+    assert float(found["logic_area_um2"]) == pytest.approx(180427.6)
+    assert float(found["frame_power_uw"]) == pytest.approx(210.29)
+    assert float(found["decimator_power_uw"]) == pytest.approx(126.77)
+    assert float(found["logic_power_uw"]) == pytest.approx(352.49)
+
+
+@pytest.mark.parametrize("case, says", [
+    ("flow_power_no_decimator", "has no power of decimator"),
+    ("flow_power_word", "is not a number"),
+    ("flow_power_zero", "is not a positive number"),
+    ("flow_power_unannotated", "pins have the bench's activity"),
+    ("flow_power_slow_corner", "not of the typical corner"),
+    ("flow_power_truncated", "has no area"),
+    ("flow_power_exceeds_design", "draw more than the design"),
+    ("flow_power_twice", "is given twice"),
+])
+def test_broken_power_reports_fail(tmp_path, case, says):
+    code, stdout, stderr = report(work_folder(tmp_path, case))
+    assert code != 0
+    assert stdout == ""
+    assert says in stderr
+
+
+POWER_LINES = (CASES / "flow_slow_setup" / "6_power.rpt").read_text().splitlines()
+
+
+@pytest.mark.parametrize("index", range(len(POWER_LINES)), ids=[line.rsplit(" ", 1)[0] for line in POWER_LINES])
+@pytest.mark.parametrize("damage", ["missing", "garbled"])
+def test_every_power_line_missing_or_garbled_fails(tmp_path, index, damage):
+    lines = list(POWER_LINES)
+    if damage == "missing":
+        del lines[index]
+    else:
+        lines[index] = lines[index][:-2] + "#?"
+    work = work_folder(tmp_path, "flow_slow_setup")
+    (work / PLACES["6_power.rpt"] / "6_power.rpt").write_text("\n".join(lines) + "\n")
+    code, stdout, stderr = report(work)
+    assert code != 0
+    assert stdout == ""
+    assert "6_power.rpt" in stderr
+
+
+@pytest.fixture(scope="module")
+def activity_bench(tmp_path_factory):
+    for tool in ("iverilog", "vvp"):
+        assert shutil.which(tool), f"{tool} is not on PATH"
+    compiled = tmp_path_factory.mktemp("bench") / "sukcco_logic_tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-I", "rtl", "-o", str(compiled), str(BENCH), *RTL], cwd=ROOT, check=True,
+                   capture_output=True, text=True)
+    return compiled
+
+
+# the last ring edge of the tone stream is a rise of clk1
+@pytest.mark.parametrize("damage, says", [
+    (lambda lines: lines[:5] + [lines[5] + "x"] + lines[6:], "garbled line"),
+    (lambda lines: lines[:-3] + lines[-2:], "end away from their starting levels"),
+    (lambda lines: None, "cannot be read"),
+])
+def test_activity_bench_fails_on_a_broken_stream(activity_bench, tmp_path, damage, says):
+    lines = (CASES / "stream_tone.txt").read_text().splitlines()
+    assert lines[-3].startswith("1 ")
+    stream = tmp_path / "stream.txt"
+    if damage(lines) is not None:
+        stream.write_text("\n".join(damage(lines)) + "\n")
+    done = subprocess.run(["vvp", "-n", str(activity_bench), f"+stream={stream}"], cwd=ROOT, capture_output=True,
+                          text=True, timeout=60)
+    failures = re.search(r"^failures = (\d+)$", done.stdout, re.MULTILINE)
+    assert failures, done.stdout[-2000:]
+    assert int(failures.group(1)) == 1, done.stdout[-2000:]
+    assert says in done.stdout
