@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before circuit design by reading it against the requirements, looking for cases that fail in normal operation, at limits, at mode changes and against the budgets. A second reading added the cases S1 to S3, and the reading of the first transistor circuit added R10 to R16. The third review, of the landed first edition with side runs on copies of the tree and of the second edition's plan, added R17 to R33. Each row gives the failing case, its severity, the fix taken and the test or run that covers it. A row is marked open where its fix or test is not built yet, and it says what is missing.
+The plan was reviewed before circuit design by reading it against the requirements, looking for cases that fail in normal operation, at limits, at mode changes and against the budgets. A second reading added the cases S1 to S3, and the reading of the first transistor circuit added R10 to R16. The third review, of the landed first edition with side runs on copies of the tree and of the second edition's plan, added R17 to R33. The review of the decimator's plan added R34 to R38, and the review of the landed both-edge circuit and of the noise plan added R39 to R46. Each row gives the failing case, its severity, the fix taken and the test or run that covers it. A row is marked open where its fix or test is not built yet, and it says what is missing.
 
 .. list-table::
    :header-rows: 1
@@ -165,8 +165,8 @@ The plan was reviewed before circuit design by reading it against the requiremen
    * - R28
      - CI took 3604 s on 8 cores for the first edition, twice its aim, and would overrun CI's two hours on a machine with two cores.
      - medium
-     - The ``model`` bench runs once a corner, because the mismatch scan of the SQNR comes from the ``sense`` post script. The crossings, mode changes and slow and fast mismatch are make targets outside CI whose figures are recorded in the design notes. The decks were timed and their windows shortened (design notes, Co-simulation time).
-     - CI time in the README. Open. The CI run of commit 3e21e57 took 4426 s on a shared machine, above the aim (pending list).
+     - The ``model`` bench runs once a corner, because the mismatch scan of the SQNR comes from the ``sense`` post script. The crossings, mode changes and slow and fast mismatch are make targets outside CI whose figures are recorded in the design notes. The decks were timed and their windows shortened (design notes, Bench time).
+     - CI time in the README, and R41.
    * - R29
      - A vbp held on its capacitor between wake-ups loses the 78 uV that 0.05% of f0 allows within half a microsecond, because the header's gate leaks 0.11 to 0.73 nA (slow to fast).
      - high
@@ -192,3 +192,68 @@ The plan was reviewed before circuit design by reading it against the requiremen
      - low
      - f0 is to be at least 18 MHz at slow with iref 5% low, and 22 to 25 MHz at fast. The header ratio of 11.2 is chosen for this window.
      - ``f0_window`` (18 to 25 MHz) and ``k_target`` (14 kHz/fF), project rows at every corner. ``rest_f0_mismatch`` of ``make mismatch`` (18 to 27 MHz, 20 samples at slow and at fast, met). The ``slow_iref_low`` crossing of ``make crossings`` (19.69 MHz). Open. Fast at 1.08 V gives k of 13.96 kHz/fF (pending list).
+   * - R34
+     - Speech labels taken block by block from the phrase energy call the 200 ms hangover after each phrase a false flag, so 1.5 s phrases with 1 s gaps give 20% false flags from a perfect detector, against 5%.
+     - high
+     - Labels are to bridge gaps shorter than the hangover and count the hangover after each labelled block as speech, and each stream is to hold at least as much non-speech as speech.
+     - Open. The speech flag ``voice``, its detector and its labelled streams are not built (pending list).
+   * - R35
+     - With every register on clk_frame, about 1500 flops at 35 fJ a clock would draw some 145 uW, more than the analog front end.
+     - high
+     - Only the CIC integrators, the sample-phase counter and pcm_valid (84 flops) are clocked on every frame clock edge. The combs and half-band history, the multiplier's accumulator, the compensator history and the output registers run on four gated clocks (``sukcco_clock_gate``, mapped to the kit's latch clock gate in the flow), clocked 4, 25, 2 and 1 times a sample.
+     - ``decimator_power`` (``flow``, 40 uW). Open. With the read selects, the product and the comb inputs held still between uses, the decimator draws 51.65 uW, most of it in the 25-bit CIC integrators at the frame rate (pending list).
+   * - R36
+     - A third-order CIC by 86 leaves its first alias band 36 dB down, and over an f0 scan the SQNR through it moves by up to 0.7 dB from the ideal filter, because the quantizer's error is tonal.
+     - medium
+     - CIC by 43 to 63.95 kHz, an 11-tap half-band by 2 and a 34-tap compensating FIR by 2 to 15.988 kHz, 25-bit wrapping CIC registers. The reference gives 55.7 dB of alias rejection into 0 to 6.8 kHz and 0.39 dB of passband ripple from 100 Hz to 6.8 kHz.
+     - ``sqnr_pcm`` (``model``, 0.5 dB, every corner) and the printed ``sqnr_pcm_scan_error_db`` over a scan of 11 placements of f0 in 250 kHz steps. ``test_everything_that_folds_into_the_band_is_50_db_down`` and ``test_passband_is_flat_within_half_a_decibel`` of the reference.
+   * - R37
+     - With every clear synchronous to clk_frame, a frame clock stopped in power-down leaves pcm_valid high for the whole off time.
+     - medium
+     - A low en clears pcm_valid asynchronously. A low frame_valid clears the integrators and the sample phase, and pcm_valid returns only when the filters hold valid frames alone.
+     - ``decimator_bench`` row. The case with en low and the frame clock stopped, and the restart, reset and mode-change cases, compare every pcm and pcm_valid bit with the reference.
+   * - R38
+     - A first-order DC blocker is 1 to 7 dB down at 20 Hz, so a passband from 0 Hz fails by construction, and with its state at the pcm LSB any offset under 256 LSB sticks.
+     - low
+     - The passband is 100 Hz to 6.8 kHz. The blocker's state carries 8 fraction bits below the pcm LSB, its corner is 19.8 Hz, it starts from the first valid sample, and the output is rounded and saturated once.
+     - ``test_dc_step_leaves_no_offset``, ``test_level_input_gives_zero_from_the_first_sample`` and ``test_overload_saturates_without_wrapping`` of the reference.
+   * - R39
+     - The quasi-static ring noise as first run (reltol 1e-5, 0.1 ns step, both signs of 1 mV, fourteen devices) costs 75 minutes of processor time a corner.
+     - high
+     - The CI form is to cost about 1.3 ``sense`` runs a corner, with the full run as a recorded make target.
+     - Open. The quasi-static ring noise is not built, and the model still prints the half-rail ``.noise`` estimate (pending list).
+   * - R40
+     - The missed stretch rows ``snr_a`` and ``restore_capsule`` were printed by signoff but absent from ``signoff/pending``.
+     - low
+     - Each missed stretch row has a pending row with its figure.
+     - ``signoff/pending``, ``stretch_snr_a`` and ``stretch_restore_capsule``.
+   * - R41
+     - CI took 280 minutes of processor time on 8 cores, so a two-core machine would need about 140 minutes against CI's 120.
+     - high
+     - Shorter windows and holds with f0 and k taken from every restored edge, a truncation and relative tolerance in ``whole`` that its figures allow, the two ``grounded`` copies in separate runs, shorter restorer windows, and the ``sns_mb_on_ph3`` fault aimed at one typical ``sense`` run. No row or sample was dropped (design notes, Bench time).
+     - ``time .ci/run`` in the README.
+   * - R42
+     - The mirror's white noise at 5 uA in the diode branch leaves 48.0 to 48.8 dB and the NMOS pair that feeds the diode 39 dB, against the bias's part of 60 dB.
+     - high (stretch row)
+     - A larger branch current, stronger inversion and NMOS degeneration, inside the 150 uA row.
+     - Open. The bias is unchanged (pending list).
+   * - R43
+     - A rotated mirror stepping every four frames folds the units' flicker into the band, and its 48-frame cycle folds to 6.66 kHz behind the CIC by 43.
+     - high
+     - One step a frame, every rotation harmonic checked against the decimator's rates.
+     - Open. No rotated mirror is built.
+   * - R44
+     - A switch in series with each rotated header unit costs about 25 mV of the 30 mV saturation margin at slow.
+     - medium
+     - Each unit is to have its own cascodes, whose gates the rotation switches.
+     - Open. No rotated mirror is built.
+   * - R45
+     - The quasi-static noise run of ten devices at three corners would add 33 to 54 minutes to a budget that the ``sense`` runs and ``whole`` already nearly spend.
+     - medium
+     - Six weak-stage devices, one sign, about 1.3 ``sense`` runs a corner, and the full run as a make target.
+     - Open. The quasi-static noise run is not built.
+   * - R46
+     - ``.noise`` at a DC point cannot show a rotated mirror's folded noise, and one sign at reltol 1e-4 may err by about 10% on the slope with nothing to show it.
+     - medium
+     - Rotation's noise from one unit's ``.noise`` moved to the rotation's harmonics, and each quasi-static run prints the frequency change of a window repeated without an offset as its floor.
+     - Open. Neither is built.

@@ -1,6 +1,6 @@
 # sukcco
 
-sukcco is a readout for an unbiased MEMS microphone capsule on IHP SG13G2, made for a wearable voice-detection chip. The capsule is wired directly between two adjacent phases of a current-starved, five-stage inverter ring (the cross-connected sensor), so its capacitance sets the ring frequency and no charge pump or high-ohmic bias is needed. The front end can therefore be powered down between listening windows. Each restored ring phase clocks a 5-bit Gray counter on its rising edge and a second one on its falling edge, and a 2.75 MHz frame clock samples, differences and sums the ten counts into an 8-bit frame count, a first-order noise-shaping quantization of the ring phase with ten levels a ring cycle. With the pin `both` low the falling-edge counters are held and the count has five levels a cycle.
+sukcco is a readout for an unbiased MEMS microphone capsule on IHP SG13G2, made for a wearable voice-detection chip. The capsule is wired directly between two adjacent phases of a current-starved, five-stage inverter ring (the cross-connected sensor), so its capacitance sets the ring frequency and no charge pump or high-ohmic bias is needed. The front end can therefore be powered down between listening windows. Each restored ring phase clocks a 5-bit Gray counter on its rising edge and a second one on its falling edge, and a 2.75 MHz frame clock samples, differences and sums the ten counts into an 8-bit frame count, a first-order noise-shaping quantization of the ring phase with ten levels a ring cycle. With the pin `both` low the falling-edge counters are held and the count has five levels a cycle. A decimator turns the frame count into 16-bit samples at 15.988 kHz for the voice chip.
 
 The circuit follows the cross-connected sensor of "An Unbiased MEMS Capacitance-Controlled Oscillator as a Microphone for HMI Applications" (Austrochip 2022), sections II and III.
 
@@ -21,7 +21,8 @@ The circuit follows the cross-connected sensor of "An Unbiased MEMS Capacitance-
              |                          [capsule, off chip]
              |                                            v  clk1..clk5
  clk_frame, rst_n, en, both -----------------------> [sukcco_frame] --> frame_count[7:0], frame_valid
-             +----------------------------------------------- pre
+             +----------------------------------------------- pre    |  frame_both
+                                                   [sukcco_decimator] --> pcm[15:0], pcm_valid
 ```
 
 | cell | source | contents |
@@ -35,6 +36,9 @@ The circuit follows the cross-connected sensor of "An Unbiased MEMS Capacitance-
 | sukcco_analog | `ip/sukcco_analog.sp` | the analog top with its pins and the estimated pad loads |
 | sukcco_frame | `rtl/sukcco_frame.sv` | counters, synchronisers, differences, sum, mode, `frame_valid` and `pre` |
 | sukcco_gray_counter | `rtl/sukcco_gray_counter.sv` | 5-bit Gray counter on one edge of one phase, with a hold |
+| sukcco_decimator | `rtl/sukcco_decimator.sv` | CIC by 43, half-band and compensating FIRs on one multiplier, DC blocker, pcm and pcm_valid |
+| sukcco_clock_gate | `rtl/sukcco_clock_gate.sv` | latch-based clock gate of the decimator's slow registers |
+| sukcco_logic | `rtl/sukcco_logic.sv` | top of the logic, `sukcco_frame` and `sukcco_decimator`, which the flow takes |
 
 ## Pins
 
@@ -52,10 +56,12 @@ The circuit follows the cross-connected sensor of "An Unbiased MEMS Capacitance-
 | rst_n | input | asynchronous reset of the logic, active low |
 | frame_count[7:0] | output | edges of all five phases counted in the last frame, both edges or rising edges alone |
 | frame_valid | output | high while frame_count is new, from the first count of a frame that began at least 12 frame periods (4.4 us) after en and rst_n both went high and after both last changed, cleared at once by a low en or rst_n and at the third frame clock edge after a change of both |
+| pcm[15:0] | output | signed samples at f_frame / 172 (15.988 kHz), full scale at a deviation of 2 counts a frame |
+| pcm_valid | output | high for one frame clock period with each new sample, from the first sample whose filters hold valid frames alone, cleared at once by a low en |
 
 ## Results
 
-The datasheet, `doc/datasheet.md`, holds the electrical characteristics at tt, slow and fast, the mismatch spread, the noise budget and the plots, each naming the run that made it. In the CI run of `.ci/run` on a clean clone of commit 3e21e57 (2026-12-23) every one of the 31 spec items of `signoff/sukcco.toml` passed. With the ring, header and restorers extracted and both edges counted, f0 is 22.38, 20.43 and 23.74 MHz and k is 15.17, 15.13 and 14.14 kHz/fF at tt, slow and fast, and the ten restored edges lie at most 0.0059, 0.0122 and 0.0109 cycle from an even set (0.0137 in the worst of 20 mismatch samples at tt). The whole circuit settles within 1 us and draws 86.7 uA at tt. The model gives a least SQNR over the f0 scan of 55.4, 57.3 and 56.0 dB with both edges counted and 50.2, 50.0 and 48.1 dB with rising edges alone, and the `sense` post script gives 54.7 dB in the worst mismatch sample. The A-weighted SNR, an estimate and a stretch row, is 34 dBA. The logic routes with no violation and 23.3 ns of setup and 0.11 ns of hold slack.
+The datasheet, `doc/datasheet.md`, holds the electrical characteristics at tt, slow and fast, the mismatch spread, the noise budget, the decimator and the plots, each naming the run that made it. In the CI run of `.ci/run` on a clean clone of commit d2f0525 (2026-12-24) every spec item of `signoff/sukcco.toml` passed except `decimator_power`, which is on the pending list. With the ring, header and restorers extracted and both edges counted, f0 is 22.39, 20.43 and 23.74 MHz and k is 15.33, 15.17 and 14.12 kHz/fF at tt, slow and fast, and the ten restored edges lie at most 0.0059, 0.0122 and 0.0108 cycle from an even set (0.0137 in the worst of 20 mismatch samples at tt). The ring period settles to 1% about 1 us after enable, and the whole circuit draws 86.8 uA at tt. The model gives a least SQNR over the f0 scan of 56.9, 57.5 and 55.8 dB with both edges counted and 49.3, 50.4 and 49.0 dB with rising edges alone, and the `sense` post script gives 54.5 dB in the worst mismatch sample. Through the bit-exact decimator the SQNR at pcm lies within 0.08 dB of the ideal filter's at each corner's f0. The A-weighted SNR, an estimate and a stretch row, is 34 dBA. The logic routes with no violation and 23.06 ns of setup and 0.094 ns of hold slack, and the decimator draws 51.65 uW against its target of 40 uW.
 
 ## Use
 
@@ -71,18 +77,21 @@ builds the logic, draws the layouts and runs the whole circuit at typical (the `
 make check
 ```
 
-runs the unit tests, draws the layouts and then runs `signoff run` on every configuration in `signoff/`. It fails on SIGNOFF FAIL. `.ci/run` installs the Python packages, checks that the tools are present, runs `make check` and prints `signoff/pending`. The CI run of commit 42adeaf took 3604 s on 8 cores, twice its aim of 30 minutes. The CI run on a clean clone of commit 3e21e57 with an empty HOME took 4426 s on 8 cores (spec 2347 s and faults 1793 s of `signoff/sukcco.toml`) and gave SIGNOFF PASS for `signoff/sukcco.toml` (31 of 31 spec items, 5 of 5 faults) and for the three drawn cells. The machine was shared with about five other simulations for its first 35 minutes, so the time is an upper bound, and it is still above the aim. Shorter bench windows and the truncation tolerance of the co-simulated decks are measured outside CI (design notes, Co-simulation time) and not yet adopted.
+runs the unit tests, draws the layouts and then runs `signoff run` on every configuration in `signoff/`. It fails on SIGNOFF FAIL. `.ci/run` installs the Python packages, checks that the tools are present, runs `make check` and prints `signoff/pending`. CI must land within two hours on a machine with two cores, so `.ci/run` is held to 150 minutes of processor time and 30 minutes on 8 cores (design notes, Bench time). The CI run of commit 15d611b took 68 minutes and 280 minutes of processor time on 8 cores. The CI run on a clean clone of commit d2f0525 with an empty HOME took 1716 s on 8 cores (`time` gave 28 min 37 s of wall time and 132 min 24 s of user plus 1 min 43 s of system time, spec 1298 s and faults 235 s of `signoff/sukcco.toml`). It gave SIGNOFF OPEN for `signoff/sukcco.toml` (35 of 36 spec items and 5 of 5 faults passed, `decimator_power` open on the pending list) and SIGNOFF PASS for the three drawn cells.
 
 | target | what it does |
 |---|---|
 | `make layout` | draws `build/layout/sukcco_ring.gds`, `sukcco_header.gds` and `sukcco_restore.gds` with `layout/sukcco_layout.py` |
 | `make layout-png` | draws the layouts and renders the pictures in `doc/` |
 | `make plots` | runs the `model` and `whole` benches at tt, slow and fast and draws the datasheet's plots in `doc/` with `doc/plots.py` |
-| `make flow-bench` | runs the logic through the OpenROAD flow (`flow/run.sh`) and prints its slack and violations (`flow/report.py`) |
+| `make flow-bench` | runs `sukcco_frame` and `sukcco_decimator` under the top `sukcco_logic` through the OpenROAD flow (`flow/run.sh`), runs the testbench `bench/sukcco_logic_tb.sv` on the routed netlist for its activity, and prints the slack, violations, area and power of each module (`flow/report.py`) |
 | `make logic-cases` | rewrites the edge streams in `tests/cases/` that the logic testbench replays, with `model/streams.py` |
 | `make crossings` | runs `sense` once at the corner crossings, outside CI (results in the design notes) |
 | `make mode-change` | runs the whole circuit with short en low times and enables next to a frame edge, outside CI (results in the design notes) |
 | `make mismatch` | runs the short `rest` bench over 20 mismatch samples at slow and at fast, outside CI (results in the design notes) |
+| `make decimator-bench` | runs the decimator's self-checking testbench on the frame streams in `tests/cases/` |
+| `make decimator-coefficients` | rewrites the decimator's coefficient file `rtl/sukcco_decimator_coefficients.svh` with `model/decimator_design.py` and prints the filter figures |
+| `make decimator-cases` | rewrites the frame streams in `tests/cases/` that the decimator testbench replays, with `model/frame_streams.py` |
 | `make tables` | regenerates the gm/ID and inverter tables in `tables/` that the device sizes are read from |
 
 ## Files
@@ -90,7 +99,7 @@ runs the unit tests, draws the layouts and then runs `signoff run` on every conf
 | folder | contents |
 |---|---|
 | `ip/` | analog subcircuits, one cell a file |
-| `rtl/` | synthesisable SystemVerilog of the logic |
+| `rtl/` | synthesisable SystemVerilog of the logic, its top `sukcco_logic` and the decimator's generated coefficient file |
 | `layout/` | the gdstk script that draws the ring, header and restorer |
 | `bench/` | ngspice benches and their scripts, the logic testbench and its `d_cosim` wrapper |
 | `model/` | the model of the ring, counter and noise, its bench driver, the edge-stream generator, and the measurement code shared by the benches and tests |

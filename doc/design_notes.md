@@ -150,7 +150,7 @@ Every rising en gives a full pre-charge pulse inside the window of 364 to 727 ns
 
 ## Power-down pull-down left off
 
-The planted fault that leaves off the vring pull-down of `sukcco_pdn` did not move `ipd`. The first power-down bench started with en low, so the rail was never charged, and even from a running state the floating rail draws nothing from vdda once the header is off, because the restorers and the ring only leak at a rail of 0.3 V. The bench now runs the front end for 2.5 us before en falls and reads the supply current and the rail 3 to 5 us later. A project row `pd_rail` holds the rail below 10 mV there, because a rail left charged gives a different start state at the next wake-up. The fault fails that row (the rail floats at 0.31 V at fast), and `ipd` is unchanged at 0.26 uA with or without it.
+The planted fault that leaves off the vring pull-down of `sukcco_pdn` did not move `ipd`. The first power-down bench started with en low, so the rail was never charged, and even from a running state the floating rail draws nothing from vdda once the header is off, because the restorers and the ring only leak at a rail of 0.3 V. The bench now runs the front end from 0.3 us until en falls at 2.5 us and reads the supply current and the rail 3 to 5 us later. A project row `pd_rail` holds the rail below 10 mV there, because a rail left charged gives a different start state at the next wake-up. The fault fails that row (the rail floats at 0.31 V at fast), and `ipd` is unchanged at 0.26 uA with or without it.
 
 ## Time step too small at node iref (open)
 
@@ -174,18 +174,33 @@ A deck that holds both a `.tran` line and a `.control` block with `run` simulate
 
 The `d_cosim` model of the logic stopped with a time-reversal error from Icarus when its output delay was 10 ps. With a delay of 1 ns and an event queue of 4096 entries the `whole` bench runs through, and 1 ns is small against the 364 ns frame. The cause inside the co-simulation was not traced further.
 
-## Co-simulation time
+## Bench time
 
-The `whole` and `grounded` benches of commit 42adeaf took about 27 minutes each at tt on an idle machine, and a busy machine ran them into signoff's 30-minute time-out. The decks were timed two ways on the same machine at the same time, with signoff's own ngspice settings (one thread).
+CI must land within its two hours on a machine with two cores, so the whole `.ci/run` is held to 150 minutes of processor time and no single simulation may run longer than 5 minutes on an idle core. The CI run of commit 15d611b took 280 minutes of processor time. Its largest parts were the 23 `sense` runs, the planted fault `sns_mb_on_ph3_model`, which reran the `model` bench at three corners with the ring near 57 MHz, `whole` at about 11 minutes a corner and the two-copy `grounded` deck at 8.5 minutes.
 
-- The logic waited 28 frame periods (10.2 us) before it flagged a count valid, which the specification's 10 us settling limit had set, while the whole circuit settles within 1 us. The wait is now 12 frame periods (4.4 us), which leaves the 3 us settling target of the plan its margin, and `whole` simulates 12.5 us in place of 22 us.
-- The sense, grounded and model benches held each capsule state for 1 to 1.5 us. They now start the enable at 0.3 us, measure windows of 0.6 us and hold 0.9 us between them, about six rail time constants.
-- The logic compiled by Verilator (`ngspice vlnggen`) in place of Icarus gave the same counts and took 638 s against 646 s for the `whole` deck, so Icarus was kept. With several threads Verilator had looked 2.3 times faster, which did not carry over to one thread.
-- Saving only the nodes that a figure needs changed nothing (531 s against 530 s with several threads).
+The benches were timed as single `signoff sim signoff/sukcco.toml BENCH --corner tt` runs on one idle core, before and after the changes below (user time, commit 15d611b before and commit 3c62dac after, `restore` not timed alone).
 
-A `whole` deck at tt on the resized ring with a restorer under design took 646 s with one thread in Icarus, above the aim of 5 minutes for one simulation. The same deck with reltol 1e-3 took 157 s but flagged only one frame valid, so the tolerance was kept.
+| bench | before (s) | after (s) |
+|---|---|---|
+| `sense` | 232 | 136 |
+| `model` | 334 | 256 |
+| `whole` | 680 | 187 |
+| `grounded`, both copies | 509 | 247 |
+| `powerdown` | 91 | 61 |
+| `restore_alone` (restorer configuration) | 191 | 143 |
 
-ngspice lowers its truncation tolerance trtol from 7 to 1 in any deck that holds XSPICE `A` devices, and its log says so. In `whole` this doubled the time points, not the logic events. Single `signoff sim` runs outside CI on the circuit of commit 9cc0a0e (extracted ring, header and restorers) with `.option xtrtol=7` in `whole`, which sets the tolerance back to that of the analog benches, took 414, 372 and 458 s against 758, 649 and 854 s at tt, slow and fast on a loaded machine, and the settled ring period then agreed with the `sense` f0 within 50 ppm. Shorter first windows and holds in `sense`, `grounded`, `model`, `powerdown` and `rest` cut their time by 10 to 45% in the same trial. These changes are not yet in the benches, because they have not yet been through a CI run.
+- `sense` and `model` start their first window at 1.6 us, measure windows of 0.3 us and hold each capsule state for 0.7 us before it is measured. The ring period settles after a capsule step with a time constant of about 0.1 us at tt and at slow, so 0.7 us leaves about 0.1% of the step. The ring starts 0.55 us after en (the pre-charge pulse of the bench) and its period is within 0.01% of its settled value 0.8 us later.
+- A window of 0.3 us holds only six ring cycles, so f0 and k are now taken from whole cycles of both edges of every restored phase, averaged over the ten edge sequences, in the post script (`model/ring.py`, `edges_frequency`). The deck's own measurement over five periods of clk3 read k 1.2% lower at tt, 0.3% lower at slow and 0.05% higher at fast than this mean over the same 0.6 us windows of one run, because each crossing carries its own interpolation error of a few picoseconds. With the short windows the mean gives 15.33, 15.17 and 14.12 kHz/fF at tt, slow and fast, within 0.3% of its value on the long windows.
+- A truncation tolerance trtol of 20 in `sense` took 17 to 25% off its time, but moved k at fast by 0.3%, where k has 0.8% of margin over its target of 14 kHz/fF. A reltol of 1e-3 halved the time and moved k at tt by 2.2%. Both were dropped, and the analog benches keep reltol 1e-4 and trtol 7.
+- ngspice lowers trtol from 7 to 1 in any deck that holds XSPICE `A` devices, and its log says so. In `whole` this doubled the time points, not the logic events. The deck sets `.option xtrtol=7` and, because its figures need the ring period only to 0.1%, reltol 1e-3. At tt this gave a settled period within 0.025% of the reltol 1e-4 run, the same 18 valid frames and a count error of 0.017 against 0.057.
+- The two copies of the `grounded` deck ran unrelated rings, whose edges set the time step together. The copies now run one after the other in the command bench `bench/grounded.py` on the same deck with the capsule's wiring chosen, and the ratio moved from 3.63 to 3.645 at tt.
+- The restorer benches count edges over 17 cycles at 32 MHz and 8 at 15 MHz (205 to 738.6 ns) in place of 1 us, and take the delays on cycles 14 and 6. The static and power-down windows of `restore` moved inside that time. `restore_alone` keeps its 20 ps step, because with 50 ps its ideal-restorer test read 0.027 ns of skew from equal delays, against 0.02.
+- `powerdown` enables at 0.3 us, powers down at 2.5 us and reads the current and the rail 3 to 5 us later.
+- The planted fault `sns_mb_on_ph3` runs the ring at 56.6 MHz, where one `sense` run took 291 s at tt against 136 s. The fault now fails `sense_edge_order`, the model's counter on the sense run's own restored edges at tt (5 edges out of the ring's order under the fault at tt), so it costs one `sense` run in place of three `sense` and three `model` runs. The `model` bench's `edge_order` row still holds the order at every corner.
+
+The CI run on a clean clone of commit d2f0525 took 28 min 37 s on 8 cores and 134 minutes of processor time (user plus system), of which the OpenROAD flow of the logic with the decimator took about 27 minutes (26.8 minutes in a separate `make flow-bench` on the same tree). The 20 mismatch `sense` runs remain the largest part.
+
+Saving only the nodes that a figure needs changed nothing (531 s against 530 s with several threads), and KLU was no faster on `sense` (kit notes). The logic compiled by Verilator (`ngspice vlnggen`) gave the same counts as Icarus and was no faster with one thread. The logic's wait before frame_valid is 12 frame periods (4.4 us), cut from 28 when `whole` was first timed, and the `whole` deck simulates 12.5 us.
 
 ## Restorer with equal rising and falling delay
 
@@ -210,3 +225,17 @@ Slow sample 8 misses the ten-edge limit of 0.02 cycle by 0.0006, and it is on th
 ## Planted fault lost to the SQNR scan
 
 The CI run of commit 9cc0a0e failed the planted fault `sns_mb_on_ph3`. With the membrane on phase 3 the ring speeds up with a larger capsule, and the `sense` post script stopped with an error on the negative k before printing anything, so signoff read no k at all and could not see the `k` row fail. The post script now prints the edges, f0 and k first and leaves `sqnr_any_f0_db` unprinted when k is not positive, so its row reads no value and fails. In the CI run of commit 3e21e57 the post script reads k of -2.25 kHz/fF at tt under the fault, and the fault check passes with the `k` row failed.
+
+## Decimator power
+
+The first routed decimator drew 122 uW at 2.75 MHz and tt against its target of 40 uW (`make flow-bench`, activity of the netlist testbench). Of that, 86.5 uW was combinational. The read selects of the two FIR histories were decoded from the sample phase, which changes at every frame clock edge, so the history multiplexers and the 25 by 16 bit multiplier switched every frame, while the accumulator takes a product in only 25 frames of 172. The comb subtractors likewise followed the CIC's last integrator at every frame. The selects now hold at zero outside the multiplier's steps, the product is forced to zero there, and the comb adders see the integrator only in the frame before a comb edge. With these changes `make flow-bench` gives 51.65 uW, still above the target. Of the cells under the decimator, the 75 CIC integrator flops take 15.9 uW and the combinational cells, mostly the integrators' adders, 15.0 uW, and the clock tree of the every-frame flops takes most of the rest. Both follow from a 25-bit third-order CIC at the frame rate, so the next step is to prune the integrators' low bits (Hogenauer's register pruning), which changes the reference's arithmetic with the RTL's.
+
+The first form of the product mask, `multiply ? pair * coefficient : '0`, failed the decimator bench on every case. The unsigned, unsized zero made the whole conditional unsigned, so the product of two signed operands was formed unsigned. The zero is now the signed constant 41'sd0.
+
+## Clock trees of the logic
+
+With the stock buffer list, the clock tree builder took `sg13g2_buf_16` at every level, and the five ring clock trees alone drew about 64 uW at 22.75 MHz. The flow now builds the trees from `sg13g2_buf_2`, `sg13g2_buf_4` and `sg13g2_buf_8`, which cut the clock power of the logic from 115 to 75 uW with no loss of slack.
+
+## Power from a register-level dump
+
+`read_vcd` annotates a net by the name of a cell pin, so a dump of the RTL annotated only the 36 top ports, and filling the internal nets from register names made OpenSTA's estimate of the decimator 1.9 mW. The flow therefore runs a testbench on the routed netlist with the kit's cell models and reads its dump, which annotates 39593 of 39596 pins (the other three are antenna diodes). OpenSTA also prices a clock net at its SDC period whatever the dump holds, so the power step redefines every clock at the rate the testbench measured. OpenROAD's hierarchical mode wrote a netlist with nets that cross a module edge left unconnected, so the flow runs flat with the two module instances kept whole in synthesis, and the power of each is the sum of the cells named under it.
