@@ -23,12 +23,11 @@ def copy_figures(folder, vdd):
     (step,) = read_values(folder / "grounded_step.txt", 1)
     time, waves = read_waves(folder / "grounded.dat", 6)
     clocks, supply = waves[:5], waves[5]
-    f0, up_first, down, up_second = [ring.edges_frequency(time, clocks, vdd / 2, *window) for window in windows]
-    f_up = 2 / (1 / up_first + 1 / up_second)
+    f0, _, _, k, drift = ring.step_figures(time, clocks, vdd / 2, windows, step)
     return {
         "f0_mhz": f0 / 1e6,
-        "k_khz_per_ff": ring.step_sensitivity(f_up, down, step) * 1e-18,
-        "drift_pct": 100 * abs(up_second / up_first - 1),
+        "k_khz_per_ff": k * 1e-18,
+        "drift_pct": 100 * drift,
         "idd_ua": -ring.window_mean(time, supply, *windows[0]) * 1e6,
     }
 

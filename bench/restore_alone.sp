@@ -12,7 +12,7 @@ sukcco restore_alone: one clean output edge each way a cycle, and equal delays, 
 .param edge=3n kick=0.6
 .param rise_short=9n rise_long=17n
 .param start_5={rise_short-2.5n} start_10={rise_short-5n} start_20={rise_long-10n}
-* the window spans 17 cycles at 32 MHz and 8 at 15 MHz, each edge at least 1 ns from its ends
+* the window spans 17 cycles at 32 MHz and 8 at 15 MHz
 .param win_start=205n win_stop=738.6n
 .csparam fhigh={fhigh}
 .csparam flow={flow}

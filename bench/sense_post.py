@@ -26,11 +26,9 @@ except MeasureError as error:
 
 # f0 and k from whole cycles of both edges of every clock, the two +9 fF windows averaged by period
 try:
-    f0, up_first, down, up_second = [ring.edges_frequency(time, clocks, vdd / 2, *window) for window in windows]
+    f0, f_up, down, k, drift = ring.step_figures(time, clocks, vdd / 2, windows, step)
 except MeasureError as error:
     sys.exit(f"frequency: {error}")
-f_up = 2 / (1 / up_first + 1 / up_second)
-k = ring.step_sensitivity(f_up, down, step)
 
 print("\n".join(edge_lines(edges)))
 print(f"edge_cycles = {cycles}")
@@ -41,7 +39,7 @@ print(f"f0_mhz = {f0 / 1e6:.6g}")
 print(f"f_up_mhz = {f_up / 1e6:.6g}")
 print(f"f_down_mhz = {down / 1e6:.6g}")
 print(f"k_khz_per_ff = {k * 1e-18:.6g}")
-print(f"drift_pct = {100 * abs(up_second / up_first - 1):.6g}")
+print(f"drift_pct = {100 * drift:.6g}")
 
 # the scan needs a ring that a larger capsule slows; without it sqnr_any_f0_db is left unprinted,
 # so its row reads no value and fails

@@ -29,8 +29,8 @@ def window_frequency(time, clock, threshold, start, stop):
 def edges_frequency(time, clocks, threshold, start, stop):
     """Frequency inside a window from both edges of every clock, whole cycles of each edge sequence, averaged.
 
-    Each crossing carries the same interpolation error, so ten edge sequences read a short window about three times
-    closer than the rising edges of one clock.
+    Every crossing carries its own interpolation error of a few picoseconds, which the ten edge sequences average in
+    a window of a few cycles.
     """
     time = np.asarray(time, dtype=float)
     clocks = np.asarray(clocks, dtype=float)
@@ -46,6 +46,16 @@ def edges_frequency(time, clocks, threshold, start, stop):
                                    "five or more needed")
             frequencies.append((edges.size - 1) / (edges[-1] - edges[0]))
     return float(np.mean(frequencies))
+
+
+def step_figures(time, clocks, threshold, windows, step):
+    """f0, f at +step, f at -step, signed k and the drift of the two +step windows, from windows at rest, +step,
+    -step and +step again; the two +step windows are averaged by period."""
+    if len(windows) != 4:
+        raise MeasureError("four windows are needed: rest, +step, -step, +step")
+    f0, up_first, down, up_second = [edges_frequency(time, clocks, threshold, *window) for window in windows]
+    f_up = 2 / (1 / up_first + 1 / up_second)
+    return f0, f_up, down, step_sensitivity(f_up, down, step), abs(up_second / up_first - 1)
 
 
 def window_mean(time, value, start, stop):

@@ -222,6 +222,24 @@ def test_edges_frequency_needs_five_edges_of_each_kind():
         ring.edges_frequency(time, clocks[0], 0.0, 0.2e-6, 0.5e-6)
 
 
+def test_step_figures_of_known_windows():
+    # rest 20 MHz, +step 19.8 and 19.82 MHz, -step 20.2 MHz, step 10 fF
+    time = np.linspace(0, 4e-6, 800001)
+    rates = (20e6, 19.8e6, 20.2e6, 19.82e6)
+    phase = np.cumsum(np.select([time < 1e-6, time < 2e-6, time < 3e-6], rates[:3], rates[3])) * (time[1] - time[0])
+    clocks = np.array([np.sin(2 * np.pi * (phase - shift / 5)) for shift in range(5)])
+    windows = [(start + 0.1e-6, start + 0.9e-6) for start in (0, 1e-6, 2e-6, 3e-6)]
+    f0, f_up, f_down, k, drift = ring.step_figures(time, clocks, 0.0, windows, 10e-15)
+    f_mean = 2 / (1 / 19.8e6 + 1 / 19.82e6)
+    assert f0 == pytest.approx(20e6, rel=1e-5)
+    assert f_up == pytest.approx(f_mean, rel=1e-5)
+    assert f_down == pytest.approx(20.2e6, rel=1e-5)
+    assert k == pytest.approx((20.2e6 - f_mean) / 20e-15, rel=1e-3)
+    assert drift == pytest.approx(0.02 / 19.8, rel=1e-2)
+    with pytest.raises(MeasureError):
+        ring.step_figures(time, clocks, 0.0, windows[:3], 10e-15)
+
+
 def test_least_picks_the_lowest_in_both_orders():
     placements = np.array([1.0, 2.0, 3.0])
     assert spectrum.least(placements, [52.0, 51.0, 49.0]) == (3.0, 49.0)
